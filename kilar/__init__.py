@@ -1,0 +1,1 @@
+"""KILAR receiver scripts"""
