@@ -301,8 +301,8 @@ def receiver_figures(waveform, period, bits, checked):
     return figures
 
 
-def decode(waveform, period, bits, checked, t_lock):
-    """Return bit_errors and bits_checked of dout sampled on rclk after t_lock.
+def decoded_bits(waveform, period, bits, checked, t_lock):
+    """Return (samples, offset, mismatches) of dout sampled on rclk after t_lock.
 
     dout is read 1 ns before each rclk crossing, so a change at the same
     instant is not taken. The sent bit of the first sample is searched for
@@ -317,8 +317,14 @@ def decode(waveform, period, bits, checked, t_lock):
         raise MeasureError(f"only {len(clocks)} rclk edges after lock, {checked} needed")
     samples = levels_before(time, waveform["dout"], vdd, clocks[:checked])
     expected = math.floor(clocks[0] / period) - 1
-    _, mismatches = best_alignment(samples, bits, checked,
-                                   expected - ALIGN_SPAN_BITS, expected + ALIGN_SPAN_BITS)
+    offset, mismatches = best_alignment(samples, bits, checked,
+                                        expected - ALIGN_SPAN_BITS, expected + ALIGN_SPAN_BITS)
+    return samples, offset, mismatches
+
+
+def decode(waveform, period, bits, checked, t_lock):
+    """Return bit_errors and bits_checked of dout sampled on rclk after t_lock."""
+    _, _, mismatches = decoded_bits(waveform, period, bits, checked, t_lock)
     return {"bit_errors": mismatches, "bits_checked": checked}
 
 

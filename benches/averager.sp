@@ -1,0 +1,93 @@
+* KILAR averager loop gain, settling and wander
+
+.include ../spice/averager.sp
+.include ../spice/ota5t_acquire.sp
+
+.param low = 0.40
+.param high = 0.63
+.param middle = {(low + high) / 2}
+
+* Supplies and bias
+VDD vdd 0 {vdd}
+IBIAS vdd vbn 10u
+XMBIAS vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* Steps for the settling runs
+* The 16 kOhm source stands for the low-pass output.
+VSTEP step 0 pwl(0 {middle} 1u {middle} 1.1u {middle + 0.05})
+RSTEP step in_step 16k
+XSTEP in_step vth_step acq_step vbn vdd 0 averager
+VACQ acq_source 0 dc 0
+RACQ acq_source acq_step 1k
+
+* Zeros with one 40% one in the middle
+* The filtered envelope is low while the carrier is high.
+VPATTERN pattern 0 pwl(
++ 0n {high} 100n {low} 500n {low} 600n {high} 1000n {high} 1100n {low} 1500n {low} 1600n
++ {high} 2000n {high} 2100n {low} 2400n {low} 2500n {high} 3000n {high} 3100n {low} 3500n
++ {low} 3600n {high} 4000n {high} 4100n {low} 4500n {low} 4600n {high} 5000n {high} 5100n
++ {low} 5500n {low} 5600n {high} 6000n {high} 6100n {low} 6500n {low} 6600n {high} 7000n
++ {high} 7100n {low} 7500n {low} 7600n {high} )
+RPATTERN pattern in_pattern 16k
+XPATTERN in_pattern vth_pattern 0 vbn vdd 0 averager
+
+* Zeros alone, the reference for the wander
+VZEROS zeros 0 pwl(0 {high} 100n {low} 500n {low} 600n {high} 1000n {high}) r=0
+RZEROS zeros in_zeros 16k
+XZEROS in_zeros vth_zeros 0 vbn vdd 0 averager
+.ic v(vth_pattern)={middle} v(xpattern.avg)={middle} v(vth_zeros)={middle} v(xzeros.avg)={middle}
+
+* Loop gain, normal and acquisition
+* A 1 H coil closes the loop at DC and a 1 F capacitor injects the test signal.
+* The capacitors match spice/averager.sp.
+VIN in_loop 0 {middle}
+XNORMAL in_loop loop_normal out_normal 0 vbn vdd 0 ota5t_acquire
+XCNORMAL out_normal 0 cap_cmim w=81.6u l=81.6u
+LNORMAL out_normal loop_normal 1
+CNORMAL loop_normal inject 1
+XFAST in_loop loop_fast out_fast vdd vbn vdd 0 ota5t_acquire
+XCFAST out_fast 0 cap_cmim w=81.6u l=81.6u
+LFAST out_fast loop_fast 1
+CFAST loop_fast inject 1
+VINJECT inject 0 dc 0 ac 1
+
+.control
+ac dec 50 10 100meg
+
+* Phase margin in both modes
+let loop_normal = -v(out_normal) / v(loop_normal)
+let loop_fast = -v(out_fast) / v(loop_fast)
+let mag_normal = db(loop_normal)
+let mag_fast = db(loop_fast)
+let phase_normal = 180 + cph(loop_normal) * 180 / pi
+let phase_fast = 180 + cph(loop_fast) * 180 / pi
+meas ac margin_normal find phase_normal when mag_normal = 0 fall=1
+meas ac margin_fast find phase_fast when mag_fast = 0 fall=1
+let worst = margin_normal
+if margin_fast < worst
+  let worst = margin_fast
+end
+echo "phase_margin_deg = $&worst"
+
+* Step settling, normal mode
+tran 10n 41u
+let target = v(step)[0] + 0.05 * 0.632
+meas tran reach_normal when v(vth_step)=$&target rise=1
+let tau_normal = (reach_normal - 1.05e-6) * 1e6
+echo "tau_normal_us = $&tau_normal"
+
+* Step settling, acquisition
+alter VACQ dc = {vdd}
+tran 10n 11u
+let target = v(step)[0] + 0.05 * 0.632
+meas tran reach_fast when v(vth_step)=$&target rise=1
+let tau_fast = (reach_fast - 1.05e-6) * 1e6
+echo "tau_acquire_us = $&tau_fast"
+
+* Wander after a 40% one, before the next one
+let moved = v(vth_pattern) - v(vth_zeros)
+meas tran wander_peak max moved from=2u to=8u
+let wander = wander_peak * 1e3
+echo "wander_mv = $&wander"
+.endc
+.end

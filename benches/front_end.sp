@@ -1,0 +1,119 @@
+* KILAR front end through the tank
+
+.include ../spice/front_end.sp
+.include ../spice/lowpass.sp
+.include ../spice/averager.sp
+.include ../spice/bias.sp
+.include ../spice/envelope_detector.sp
+.include ../spice/ota5t.sp
+.include ../spice/ota5t_acquire.sp
+.include ../spice/comparator.sp
+
+.param phase = 0
+.param prerun = 1
+* Node presets at a bit boundary, replaced by the first run
+.param vth0 = 0.55 avg0 = 0.55 lpf0 = 0.62 mid0 = 0.62 env0 = 0.64 hold0 = 0.68
+.param ipk = 4.7735m
+
+* Supplies and bias
+VDD vdd 0 {vdd}
+IBIAS vdd ibias dc 10u ac 1
+XBIAS ibias vbn vbp vbin vdd 0 bias
+
+* Tank
+* The coil has Q of 20 and the rectifier load brings the tank to Q of 2.
+LTANK rfin coil 1u
+RCOIL coil 0 3.1416
+CTANK rfin 0 253.3p
+RLOAD rfin 0 139.63
+
+* Carrier amplitude of the measured pattern
+.include ../tests/cases/front_end_pattern.sp
+
+* Zeros for the first run
+VZERO zeros 0 pwl(0n 0.5385 1n 1 500n 1 501n 0.5385 1000n 0.5385) r=0
+BAMPLITUDE amplitude 0 V = {prerun} * v(zeros) + (1 - {prerun}) * v(ask)
+Bdrive 0 rfin I = {ipk} * v(amplitude) * sin(2*pi*10e6*time + {phase})
+
+* Front end
+XFE rfin pwm acq vbn vbp vbin vdd 0 front_end
+VACQ acqsrc 0 {vdd * prerun}
+RACQ acqsrc acq 1k
+
+* Standard-cell load on PWM
+XCLK pwmq pwm vdd vdd vdd 0 sg13g2_dfrbpq_1
+XAND pwma pwm vdd vdd 0 sg13g2_and2_1
+
+* Start at a bit boundary from the state that the first run settled
+.ic v(xfe.vth)={vth0} v(xfe.xavg.avg)={avg0} v(xfe.lpf)={lpf0} v(xfe.xlpf.xcore.mid)={mid0}
++ v(xfe.env)={env0} v(xfe.xdet.hold)={hold0}
+.save v(pwm) v(xfe.vth) v(vdd) v(xfe.lpf) v(xfe.xavg.avg) v(xfe.xlpf.xcore.mid) v(xfe.env) v(xfe.xdet.hold)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Settle the threshold of this sample on zeros in acquisition
+tran 0.5n 8u 0 0.5n
+meas tran vth_settled avg v(xfe.vth) from=7u to=8u
+if vth_settled < 0.1
+  echo "error: threshold did not settle"
+  quit 1
+end
+echo "vth_settled_v = $&vth_settled"
+meas tran vth_end find v(xfe.vth) at=8u
+meas tran avg_end find v(xfe.xavg.avg) at=8u
+meas tran lpf_end find v(xfe.lpf) at=8u
+meas tran mid_end find v(xfe.xlpf.xcore.mid) at=8u
+meas tran env_end find v(xfe.env) at=8u
+meas tran hold_end find v(xfe.xdet.hold) at=8u
+set preset = ( vth0 $&vth_settled avg0 $&avg_end lpf0 $&lpf_end mid0 $&mid_end env0 $&env_end hold0 $&hold_end )
+let half = v(vdd)[0] / 2
+set half = $&half
+set slope = 0
+set index = 0
+
+* Run the pattern at each carrier phase
+foreach angle 0 90 180 270
+  alterparam prerun = 0
+  alterparam vth0 = $preset[2]
+  alterparam avg0 = $preset[4]
+  alterparam lpf0 = $preset[6]
+  alterparam mid0 = $preset[8]
+  alterparam env0 = $preset[10]
+  alterparam hold0 = $preset[12]
+  let radians = $angle * pi / 180
+  alterparam phase = $&radians
+  reset
+  tran 0.5n 12u 0 0.5n
+  * Slope at the comparator input, first phase only
+  if $index eq 0
+    let difference = v(xfe.lpf) - v(xfe.vth)
+    meas tran cross_fall when difference=0 fall=1 td=4u
+    meas tran cross_rise when difference=0 rise=1 td=4u
+    let rate = deriv(difference)
+    meas tran slope_fall find rate at=cross_fall
+    meas tran slope_rise find rate at=cross_rise
+    let slope = (abs(slope_fall) + abs(slope_rise)) / 2
+    set slope = $&slope
+  end
+
+  * Waveforms for the post script
+  let pwm = v(pwm)
+  let vth = v(xfe.vth)
+  let vdd = v(vdd)
+  wrdata front_end_phase{$index}.dat pwm vth vdd
+  let next = $index + 1
+  set index = $&next
+end
+
+
+* Jitter estimate from .noise
+* ngspice devices are silent in transient, so the edge jitter is the rms noise at the
+* comparator input from .noise over the crossing slope, given at 6 sigma an edge.
+noise v(xfe.lpf, xfe.vth) IBIAS dec 20 1k 100meg
+setplot noise2
+let jitter = 6 * onoise_total / $slope * 1e9
+echo "jitter_estimate_ns = $&jitter"
+.endc
+.end

@@ -1,0 +1,21 @@
+* KILAR start-up sequencer
+.subckt sequencer PWM RSTN ACQ DLL_EN VDD VSS
+
+* Count falling PWM edges
+* Counting falling rather than rising edges saves a retiming flip-flop,
+* and DLL_EN still changes just after a falling edge, so no runt enters the line.
+XINV PWMB PWM VDD VSS sg13g2_inv_1
+XC0 Q0 QB0 PWMB QB0 RSTN VDD VSS sg13g2_dfrbp_1
+XC1 Q1 QB1 QB0 QB1 RSTN VDD VSS sg13g2_dfrbp_1
+
+* End acquisition at the 4th edge
+XACQ Q2 ACQ QB1 VDD RSTN VDD VSS sg13g2_dfrbp_1
+
+* Open the loop at the 8th edge
+XEN DLL_EN QB1 Q2 RSTN VDD VSS sg13g2_dfrbpq_1
+
+* Wire loads
+XCW1 PWMB VSS cparasitic c=2f
+XCW2 QB0 VSS cparasitic c=2f
+XCW3 QB1 VSS cparasitic c=3f
+.ends sequencer

@@ -1,0 +1,13 @@
+* KILAR first-edge swallower
+.subckt swallower REF DLL_EN PASS VDD VSS
+
+* Arm on the first falling REF edge after DLL_EN
+* PASS feeds the data input of the detector's reference flip-flop, so the first
+* rising edge clocks in a zero and is dropped. PASS changes only while REF is low.
+XINV REFB REF VDD VSS sg13g2_inv_1
+XARM PASS REFB DLL_EN DLL_EN VDD VSS sg13g2_dfrbpq_1
+
+* Wire loads
+XCW1 PASS VSS cparasitic c=2f
+XCW2 REFB VSS cparasitic c=2f
+.ends swallower
