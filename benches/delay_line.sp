@@ -10,12 +10,14 @@ IB 0 vbn 10u
 XMB vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * control voltage and enable
-VC vctrl 0 {vctrl} ac 1
+* VCTRL ramps up from 0 in transient, because at slow_cold no operating point is
+* found with VCTRL at VDD. .op and .noise take the DC value.
+VC vctrl 0 dc {vctrl} ac 1 pwl(0 0 0.3u {vctrl})
 VEN en 0 {vdd}
 REN en dll_en 1k
 
-* one 400 ns pulse through 1 kOhm
-VP pwm_source 0 PULSE(0 {vdd} 20n 1n 1n 400n 10u)
+* one 400 ns pulse through 1 kOhm, once the starving bias has settled
+VP pwm_source 0 PULSE(0 {vdd} 1u 1n 1n 400n 20u)
 RP pwm_source pwm 1k
 
 XDUT pwm dll_en vctrl vbn ref t16 t18 t20 t36 vdd 0 delay_line
@@ -34,13 +36,18 @@ XNZ vdd noise_out xdut.vns xdut.vps vdd 0 delay_stage
 VHOLD xnz.slow 0 {vdd/2}
 HSENSE sense 0 VHOLD 1
 
+* Load the noise stage like any other
+* Its output sits at the inverter's switching point, where no operating point is
+* found at slow_cold unless the next stage loads it.
+XNZLOAD noise_out noise_load xdut.vns xdut.vps vdd 0 delay_stage
+
 .control
 save v(vdd) v(ref) v(t36) i(VDD) vhold#branch
 * A let vector lives in the plot of its analysis, so values kept across runs are set variables.
 set target = 1e-6
 
 * Minimum delay, VCTRL at VDD
-tran 2n 1.25u 0 2n
+tran 2n 2.6u 0 2n
 meas tran vsup find v(vdd) at=1n
 let vh = vsup / 2
 meas tran dmin trig v(ref) val=$&vh rise=1 targ v(t36) val=$&vh rise=1
@@ -53,10 +60,10 @@ set wmin = $&wmin
 * Maximum delay, VCTRL at 0
 alterparam vctrl = 0
 reset
-tran 2n 2.4u 0 2n
+tran 2n 3.4u 0 2n
 meas tran dmax trig v(ref) val=$vh rise=1 targ v(t36) val=$vh rise=1
 meas tran wmax trig v(t36) val=$vh rise=1 targ v(t36) val=$vh fall=1
-let stop = dmax + 200e-9
+let stop = dmax + 1.2e-6
 set dmax = $&dmax
 set wmax = $&wmax
 set stop = $&stop
@@ -75,7 +82,7 @@ foreach trial 1 2 3 4 5
   reset
   tran 2n $stop 0 2n
   meas tran dnext trig v(ref) val=$vh rise=1 targ v(t36) val=$vh rise=1
-  meas tran inext avg i(VDD) from=2n to=18n
+  meas tran inext avg i(VDD) from=0.8u to=0.98u
   let gnext = 1 / dnext - 1 / $target
   let idle = -inext
   set idle = $&idle

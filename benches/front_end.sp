@@ -37,7 +37,9 @@ Bdrive 0 rfin I = {ipk} * v(amplitude) * sin(2*pi*10e6*time + {phase})
 
 * Front end
 XFE rfin pwm acq vbn vbp vbin vdd 0 front_end
-VACQ acqsrc 0 {vdd * prerun}
+* The first run acquires for 6 us, then settles for 18 us in normal mode, where the
+* averager's offset differs from its offset in acquisition.
+VACQ acqsrc 0 pwl(0 {vdd * prerun} 6u {vdd * prerun} 6.01u 0)
 RACQ acqsrc acq 1k
 
 * Standard-cell load on PWM
@@ -53,20 +55,20 @@ XAND pwma pwm vdd vdd 0 sg13g2_and2_1
 set wr_singlescale
 set wr_vecnames
 
-* Settle the threshold of this sample on zeros in acquisition
-tran 0.5n 8u 0 0.5n
-meas tran vth_settled avg v(xfe.vth) from=7u to=8u
+* Settle the threshold of this sample on zeros
+tran 0.5n 24.01u 0 0.5n
+meas tran vth_settled avg v(xfe.vth) from=23u to=24u
 if vth_settled < 0.1
   echo "error: threshold did not settle"
   quit 1
 end
 echo "vth_settled_v = $&vth_settled"
-meas tran vth_end find v(xfe.vth) at=8u
-meas tran avg_end find v(xfe.xavg.avg) at=8u
-meas tran lpf_end find v(xfe.lpf) at=8u
-meas tran mid_end find v(xfe.xlpf.xcore.mid) at=8u
-meas tran env_end find v(xfe.env) at=8u
-meas tran hold_end find v(xfe.xdet.hold) at=8u
+meas tran vth_end find v(xfe.vth) at=24u
+meas tran avg_end find v(xfe.xavg.avg) at=24u
+meas tran lpf_end find v(xfe.lpf) at=24u
+meas tran mid_end find v(xfe.xlpf.xcore.mid) at=24u
+meas tran env_end find v(xfe.env) at=24u
+meas tran hold_end find v(xfe.xdet.hold) at=24u
 set preset = ( vth0 $&vth_settled avg0 $&avg_end lpf0 $&lpf_end mid0 $&mid_end env0 $&env_end hold0 $&hold_end )
 let half = v(vdd)[0] / 2
 set half = $&half
@@ -111,8 +113,8 @@ end
 * Jitter estimate from .noise
 * ngspice devices are silent in transient, so the edge jitter is the rms noise at the
 * comparator input from .noise over the crossing slope, given at 6 sigma an edge.
+save all
 noise v(xfe.lpf, xfe.vth) IBIAS dec 20 1k 100meg
-setplot noise2
 let jitter = 6 * onoise_total / $slope * 1e9
 echo "jitter_estimate_ns = $&jitter"
 .endc
