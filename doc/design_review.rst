@@ -19,7 +19,7 @@ Findings on the plan
      - The loop is enabled while a pulse is inside the line. The swallower then drops the second edge, the first pump pulse lasts 2T - D0 and the loop parks at maximum delay, paired with the reference two bits later.
      - blocks lock and decode
      - The line input is an AND gate on DLL_EN. The sequencer raises DLL_EN just after a PWM falling edge, and the swallower arms on the first REF falling edge after DLL_EN, so the dropped edge is the first one in the line.
-     - ``receiver`` at every corner (lock_bits, delay_periods)
+     - ``receiver`` at every corner (lock_bits, delay_periods); pending, because the run stops before its end (see the design-failure notes)
    * - R2
      - With TM high from power-up, the checker seeds from bits decoded while the line is still at minimum delay and counts half of a good stream as errors.
      - defeats the test mode
@@ -49,7 +49,7 @@ Findings on the plan
      - A sharp reference edge against ramped taps moves tap k by (36 - k)/36 of the ramp difference.
      - erodes margin
      - Two entry stages precede stage 1, and REF is taken after them through the same tap load as every tap.
-     - ``receiver`` tap16_ns and tap20_ns
+     - ``receiver`` tap16_ns and tap20_ns; pending with the receiver run
    * - R8
      - The line's own jitter was missing from the timing budget.
      - erodes margin
@@ -78,8 +78,8 @@ Cases of the second reading
      - pending row ``test_checker_zero_seed``; the test-mode bench must hold DOUT at 0 and require LOCK low
    * - 2
      - A mismatch sample preset to a common VTH shows only part of its own averager offset after a few microseconds, so the distortion figure reads low.
-     - Held for the plan and handled. Each sample first settles its own VTH in a pre-run with its own mismatch, every phase starts from that state, and a phase whose VTH moves by more than 3 mV over the measured pulses fails the sample.
-     - ``front_end`` (kilar.measure front_end)
+     - Held for the plan, and fixed. Each sample first settles its own VTH with its own mismatch, 6 us in acquisition and then 18 us in normal mode, and every phase starts from that state. A phase whose VTH moves by more than 3 mV over the measured pulses fails the sample. A first pre-run in acquisition alone left 4.4 to 4.9 mV of drift, which this check caught.
+     - ``front_end`` (kilar.measure front_end); all 30 samples of the CI run passed the drift check
 
 Departures from the plan
 ------------------------

@@ -28,7 +28,37 @@ The test-mode pins TM, LOCK and ERRCNT[7:0] belong to the test checker, which is
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists with estimated wire loads, in the CI run of commit 263baa1 (`signoff run signoff/kilar.toml`, from a clean clone), unless a row says otherwise. No block is drawn yet, so no figure comes from an extracted layout, and no Python model exists yet.
+
+| row | limit | typical | slow_cold | fast_hot | state |
+|---|---|---|---|---|---|
+| decode_typical, decode: bit errors in 60 bits after lock | 0 | not measured, run stops at 41.9 us | not measured, run stops at 8.4 us | not measured, run ended by hand at 64 min | pending |
+| lock_time: lock from power-up | at most 40 bits | bit 25 (partial run, below) | not measured | not measured | pending |
+| no_harmonic_lock, phase_error, bits_checked, supply_current | 0.9 to 1.1 periods, 5 ns, 60, 200 uA | not measured | not measured | not measured | pending |
+| min_delay: line delay, loop capacitor full | at most 1000 ns | 679 ns | 879 ns | 558 ns | met |
+| max_delay: line delay, loop capacitor empty | at most 2000 ns | 1473 ns | 1913 ns | 1186 ns | met |
+| duty_cycle_distortion: mean and 3 sigma of 30 mismatch samples | within 18 ns | -11.0 ns mean, 12.2 ns sigma (-47.5 to 25.5 ns) | | | pending |
+| filter_rejection at 10 MHz | at least 20 dB | 29.3 dB | 29.8 dB | 28.6 dB | met on the schematic |
+| lowpass_phase_margin | at least 60 deg | 68.9 deg | 68.9 deg | 69.0 deg | met |
+| averager_phase_margin | at least 60 deg | 89.8 deg | 89.9 deg | 89.7 deg | met |
+| buffer_phase_margin | at least 60 deg | 90.8 deg | 88.0 deg | 91.7 deg | met |
+| decode_fast_rate (stretch): bit errors at 1.25 Mb/s | 0 | not measured, run ended by hand at 64 min_RATE | | | stretch |
+| model_agreement, model_errors_15pct | | | | | not built |
+| test_mode rows, flow rows | | | | | not built |
+
+Block figures that no row holds, from the same run:
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| loop gain at lock (4 uA pump, 10 pF) | 0.53 | 0.37 | 0.57 |
+| VCTRL at lock | 0.38 V | 0.69 V | 0.16 V |
+| line jitter at tap 20, 6 sigma, estimated from .noise | 1.02 ns | 1.03 ns | 1.02 ns |
+| averager tau, normal and acquisition | 6.9 us, 0.99 us | 10.8 us, 1.9 us | 1.7 us, 0.51 us |
+| averager wander after a 40% one | 1.41 mV | 1.38 mV | 1.63 mV |
+| front-end jitter, 6 sigma, estimated from .noise | 1.14 ns | | |
+
+A partial receiver run at typical (`signoff sim signoff/kilar.toml receiver --corner typical` on the circuits of commit 263baa1 with a 103 us stop, schematic; the run stopped at 41.9 us) locked at bit 25 from the start of the supply ramp, decoded the 15 bits after lock without error, and drew 78.7 uA after lock.
+
 
 ## Using it
 
@@ -56,7 +86,22 @@ You need `ngspice` (45), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with nump
 
 ## Run times
 
-RUN_TIMES
+Times are wall-clock on the 8-core machine of this project, with other runs sharing it, so they are upper bounds.
+
+| bench | one corner |
+|---|---|
+| lowpass | 2 s |
+| averager | 7 s |
+| buffer | 3 s |
+| delay_line | 4 to 8 min |
+| front_end | 3 to 4 min a mismatch sample, 30 samples |
+| receiver, first 10 us at typical (661 MOS, 1 ns step, alone) | 185 s |
+| receiver, first 24 us at typical (649 MOS, 2 ns step, 8 runs sharing the machine) | 15 min |
+| receiver, to its stop at 41.9 us at typical (13 runs sharing the machine) | 42 min |
+| receiver_fast | over 35 min, not finished |
+
+Before the line starts, the receiver takes about 600 time points a microsecond, set by the carrier in the envelope detector; once the loop runs, about 1,700. At 20 to 30 ms a point, a whole 95 us run will take 60 to 90 minutes a corner, above the 30 minutes of the plan, so the receiver bench is given 110 minutes. The CI run of commit 263baa1 took 66 minutes for its spec check, with the fast_hot receiver and receiver_fast still running when they were ended by hand; a whole run is expected to take 80 to 110 minutes until the receiver is faster.
+
 
 ## Departures from the plan
 
