@@ -11,8 +11,7 @@ sim:
 	$(PYTHON) -m kilar.bits $(RUN)/receiver.dat tests/cases/prbs7_103.bits
 
 # Every bench at every corner, with the mismatch run of the front end
-corners:
-	signoff run $(CONFIG)
+corners: signoff
 
 # Regenerate the committed stimuli
 stimuli:

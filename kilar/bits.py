@@ -3,18 +3,15 @@
 import sys
 from pathlib import Path
 
-from kilar.measure import (MeasureError, RECEIVER_COLUMNS, decoded_bits, line_delays,
-                           lock_edge, read_bits, read_waveform)
-
-CHECKED = 60
+from kilar.measure import (MeasureError, RECEIVER_CHECKED_BITS as CHECKED, RECEIVER_COLUMNS,
+                           decoded_bits, lock_instant, read_bits, read_waveform)
 
 
 def listing(waveform_path, bits_path):
     """Return the lines that compare the decoded bits with the sent ones."""
     period, bits = read_bits(bits_path)
     waveform = read_waveform(waveform_path, RECEIVER_COLUMNS)
-    ref, delays = line_delays(waveform)
-    t_lock = ref[lock_edge(delays, period)]
+    t_lock = lock_instant(waveform, period)
     samples, offset, mismatches = decoded_bits(waveform, period, bits, CHECKED, t_lock)
     sent = bits[offset:offset + CHECKED]
     marks = "".join("^" if a != b else " " for a, b in zip(samples, sent))

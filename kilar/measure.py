@@ -17,6 +17,7 @@ PULSE_SEARCH_NS = 600.0
 VTH_SETTLED_MV = 3.0
 SUPPLY_SETTLED_SHARE = 0.9
 HYSTERESIS_SHARE = 0.1
+RECEIVER_CHECKED_BITS = 60
 
 RECEIVER_COLUMNS = ["time", "ref", "fb", "t16", "t20", "dout", "rclk", "idd", "vdd"]
 FRONT_END_COLUMNS = ["time", "pwm", "vth", "vdd"]
@@ -328,11 +329,15 @@ def decode(waveform, period, bits, checked, t_lock):
     return {"bit_errors": mismatches, "bits_checked": checked}
 
 
+def lock_instant(waveform, period):
+    """Return the time of the first reference edge from which the line stays locked."""
+    ref, delays = line_delays(waveform)
+    return ref[lock_edge(delays, period)]
+
+
 def receiver_fast_figures(waveform, period, bits, checked):
     """Return the decode figures of a run preset at lock."""
-    ref, delays = line_delays(waveform)
-    lock = lock_edge(delays, period)
-    return decode(waveform, period, bits, checked, ref[lock])
+    return decode(waveform, period, bits, checked, lock_instant(waveform, period))
 
 
 def pulse_errors(waveform, starts, widths, measured):
@@ -394,7 +399,7 @@ def measure(bench, case):
     if bench == "receiver":
         period, bits = read_bits(case)
         waveform = read_waveform(folder / "receiver.dat", RECEIVER_COLUMNS)
-        figures = receiver_figures(waveform, period, bits, 60)
+        figures = receiver_figures(waveform, period, bits, RECEIVER_CHECKED_BITS)
         order = ["bit_errors", "bits_checked", "lock_bits", "delay_periods",
                  "phase_error_ns", "idd_ua", "tap16_ns", "tap20_ns"]
         return {name: figures[name] for name in order}
