@@ -46,6 +46,7 @@ XLOAD2 rclk_load rclk vdd 0 sg13g2_inv_1
 set wr_singlescale
 set wr_vecnames
 tran 1n 51.2u 0 2n
+rusage all > rusage.txt
 let ref = v(xrx.ref)
 let fb = v(xrx.fb)
 let t16 = v(xrx.t16)

@@ -31,29 +31,70 @@ A value kept with ``let`` before a ``tran`` was no longer found after the next a
 Receiver transient stops with "Timestep too small"
 --------------------------------------------------
 
-This failure is still open. The receiver bench stops with "Timestep too small" at a logic event: ACQ falling (7.8 us), DLL_EN rising (11.8 us), the first edge in the line (12.4 us) or, later, a tap edge (41.9 us at typical, 8.4 us at slow_cold). The node that ngspice names is always the first unknown of the deck (IBIAS, or RSTN once IBIAS was forced by a source), so the name does not locate the fault. The Newton iteration fails even at a 2.5e-21 s step, where every capacitive node is pinned, which points at a device whose own internal nodes carry no charge.
+The receiver bench stopped with "Timestep too small" at a logic event: ACQ falling, DLL_EN rising, the first edge in the line or, later, a tap edge (41.9 us at typical and 8.4 us at slow_cold on the first cut). Newton failed at every step size down to 2.5e-21 s. An earlier version of this note blamed the averager's 645 kOhm rhigh strip, because the runs that replaced it ran further. That was wrong: the strip in six segments still stops, and an ideal resistor stops too at another tolerance, so each change only moved the stop.
 
-These runs were made at typical, on the receiver netlist of the time, each to its own stop between 15 and 45 us:
+The stop needs a flip-flop clocked by an edge that the circuit times itself. One kit ``sg13g2_dfrbp_1`` wired as a toggle behind a kit inverter, clocked at 1 MHz by a smooth tanh source and run for 60 us at ss, 0 C and 1.08 V, reproduces it within seconds. Every stop of that deck fell at a clock edge, with the flip-flop's clock net named. In the one stop examined point by point, the last accepted step was a 1.2 ns second-order step that had just begun the edge.
+
+Runs of that one-flip-flop deck, each at four to fourteen maximum steps between 1.0 and 3.0 ns:
 
 .. list-table::
    :header-rows: 1
 
-   * - change
-     - result
-   * - gmin = 1e-10, itl4 = 50, trtol = 20, trapezoidal method, 1 pF on the IBIAS pin, rshunt = 1e12
-     - stop moves, does not go away
-   * - 0.6 pF cap_cmim on VBN, acquisition switch moved above its current source
-     - stop moves, does not go away; both kept as good practice
-   * - cshunt = 1e-15 (1 fF on every node)
-     - stop moves to 41.9 us at typical; kept in ``signoff/kilar.toml``
-   * - reltol = 1e-3
-     - three times faster, but sequencer flip-flops flipped without a clock (ACQ fell on the 3rd edge and rose again without a reset), so reltol stays at 1e-4
-   * - every rhigh replaced by an ideal resistor of the same value
-     - runs through 45 us with no stop
-   * - one rhigh at a time replaced by an ideal resistor, to 16 us
-     - bias gate (5.4 kOhm, removed), detector bias, detector pole and V-to-I: stops at 18.9, 7.8, 9.8 and 9.3 us; averager pre-average (645 kOhm): no stop
+   * - setting or circuit
+     - stops
+   * - landed options (gear, reltol 1e-4, trtol 7)
+     - 4 of 5 (1.9, 2.0, 2.1 ns at slow_cold, 1.9 ns at typical); 1.7 ns finished
+   * - gmin 1e-10, or rshunt 1e12
+     - 1 of 1 each
+   * - a transmission-gate master-slave flip-flop of single transistors, with no reset and no stacked clocked devices
+     - 2 of 4
+   * - the clock inverters and a transmission gate alone, with no latch
+     - 0 of 8
+   * - trtol 5, 3 and 2
+     - 2 of 2, 1 of 3, 2 of 16
+   * - trtol 1
+     - 1 of 26: none at 1.0 to 2.5 ns, at all three corners and seven clock phases; one at 3.0 ns
+   * - scratch model cards, gate-to-channel tunnelling off (``iginvlw`` or ``swigate`` 0)
+     - 0 of 4 each, at the landed trtol of 7
+   * - scratch model cards, overlap tunnelling, GIDL or impact ionisation off
+     - 3 of 4, 4 of 4, 4 of 4
 
-The kit's rhigh is the CMC R3 model, compiled for ngspice, and the averager's pre-average resistor, a single 474-square strip, is the one that stops the run. The next step is to redraw that resistor, for example as series segments, and to run the receiver through at every corner with it. The receiver rows stay on the pending list until then.
+The scratch model cards were copies outside the project, made only to locate the fault, and the kit's models are used as they are. They place the fault in the gate-to-channel tunnelling current (IGINV) of the kit's PSP model. Removing that current from the flip-flop's NMOS alone, or from its PMOS alone, also let one run finish, so no single device carries it. The public ngspice source of the transient step was read as well: after a failed Newton solve the step is cut by 8 and the next solve starts from the last, failed iterate, and the compiled PSP has no voltage limiting. A Newton solve that fails on a long step into a flip-flop's edge may therefore leave every later attempt to start from a state that it cannot leave. That reading was not confirmed by a run.
+
+A truncation-error tolerance (trtol) of 1 in place of 7 removes the stop, because it keeps the step short into every self-timed edge. The reduced receiver deck (bias, front end and sequencer, 40 us at slow_cold) stopped at all four maximum steps of 1.7, 1.9, 2.0 and 2.1 ns with the landed options, and finished at all four with trtol 1, with trtol 2 and with chgtol 1e-16. It stopped at two of three with trtol 1 and reltol 1e-3, and at one of four with trapezoidal integration and trtol 1. In every finished run ACQ fell on the 4th falling PWM edge and DLL_EN rose on the 8th. Trtol 2 is not enough, because the one-flip-flop deck stopped in 2 of 16 runs with it.
+
+The fix is not landed, because it does not fit CI. The first 20 us of the receiver at typical, with eight to twelve simulations sharing the eight cores, cost:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - accepted points
+     - rejected points
+     - Newton iterations
+     - wall time
+   * - landed (gear, trtol 7)
+     - 20,731
+     - 6,084
+     - 105,482
+     - 975 s
+   * - gear, trtol 1
+     - 38,421
+     - 18,568
+     - 189,635
+     - 1,771 s
+   * - trapezoidal, trtol 1
+     - 28,216
+     - 11,569
+     - 141,712
+     - 1,333 s
+   * - gear, trtol 2
+     - 30,874
+     - 13,838
+     - 156,913
+     - 1,298 s
+
+Backward Euler (gear with maxord 1) had not finished the same 20 us after 2,990 s, and gear with chgtol 1e-16 not after 1,600 s. With trtol 1 the receiver takes about 970 points a microsecond before the line starts and 3,300 after it, twice the landed figures. Whole runs at trtol 1 (the receiver at all three corners and receiver_fast at typical, sharing the machine with a 30-sample front-end run) had not finished after 68 to 70 CPU minutes; receiver_fast was ended by its 80-minute limit and the receiver runs were ended by hand. Estimated from these point rates, a whole trtol-1 receiver run takes two hours or more a corner, against 40 minutes in the plan, so the receiver's cost must fall about threefold before this fix can be landed (R11). The receiver rows stay on the pending list until then.
 
 Lock spent 11 bits with an unchanging delay
 -------------------------------------------

@@ -61,6 +61,24 @@ Findings on the plan
      - The receiver's cost is measured on a 10 us run, and each bench's run time is recorded.
      - run times in the README
 
+Findings on the first cut
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R10
+     - The receiver transient stops with "Timestep too small" at a flip-flop edge, at every corner, before its end.
+     - blocks every receiver row
+     - The stop was traced to the gate-to-channel tunnelling current of the kit's PSP model as ngspice runs it. A truncation-error tolerance of 1 removes it, but doubles the receiver's time points, so it waits for the receiver's cost to fall (R11).
+     - the one-flip-flop deck and the reduced receiver deck at four maximum steps, recorded in the design-failure notes; ``receiver`` at every corner, pending
+
 Cases of the second reading
 ---------------------------
 

@@ -42,7 +42,7 @@ Every figure below comes from the schematic netlists with estimated wire loads, 
 | lowpass_phase_margin | at least 60 deg | 68.9 deg | 68.9 deg | 69.0 deg | met |
 | averager_phase_margin | at least 60 deg | 89.8 deg | 89.9 deg | 89.7 deg | met |
 | buffer_phase_margin | at least 60 deg | 90.8 deg | 88.0 deg | 91.7 deg | met |
-| decode_fast_rate (stretch): bit errors at 1.25 Mb/s | 0 | not measured, run ended by hand at 64 min_RATE | | | stretch |
+| decode_fast_rate (stretch): bit errors at 1.25 Mb/s | 0 | not measured, run ended by hand at 64 min | | | stretch |
 | model_agreement, model_errors_15pct | | | | | not built |
 | test_mode rows, flow rows | | | | | not built |
 
@@ -58,6 +58,8 @@ Block figures that no row holds, from the same run:
 | front-end jitter, 6 sigma, estimated from .noise | 1.14 ns | | |
 
 A partial receiver run at typical (`signoff sim signoff/kilar.toml receiver --corner typical` on the circuits of commit 263baa1 with a 103 us stop, schematic; the run stopped at 41.9 us) locked at bit 25 from the start of the supply ramp, decoded the 15 bits after lock without error, and drew 78.7 uA after lock.
+
+The receiver run stops with "Timestep too small" at a flip-flop edge at every corner. The stop was traced to the gate-to-channel tunnelling current of the kit's PSP model as ngspice runs it, and the runs that show it are in the design-failure notes. A truncation-error tolerance of 1 removes the stop in the reduced runs, but it doubles the receiver's time points, and a whole run would then take two hours or more a corner. The receiver rows therefore stay pending until the receiver's cost falls.
 
 
 ## Using it
@@ -99,6 +101,8 @@ Times are wall-clock on the 8-core machine of this project, with other runs shar
 | receiver, first 24 us at typical (649 MOS, 2 ns step, 8 runs sharing the machine) | 15 min |
 | receiver, to its stop at 41.9 us at typical (13 runs sharing the machine) | 42 min |
 | receiver_fast | over 35 min, not finished |
+| receiver, first 20 us at typical, landed options (netlist of commit d69d9be, ngspice rusage, 8 to 12 runs sharing the machine) | 975 s: 20,731 points accepted, 6,084 rejected |
+| receiver, first 20 us at typical, trtol 1 (the same sharing) | 1,771 s: 38,421 points accepted, 18,568 rejected |
 
 Before the line starts, the receiver takes about 600 time points a microsecond, set by the carrier in the envelope detector; once the loop runs, about 1,700. At 20 to 30 ms a point, a whole 95 us run will take 60 to 90 minutes a corner, above the 30 minutes of the plan, so the receiver bench is given 110 minutes. The CI run of commit 263baa1 took 66 minutes for its spec check, with the fast_hot receiver and receiver_fast still running when they were ended by hand; a whole run is expected to take 80 to 110 minutes until the receiver is faster.
 
