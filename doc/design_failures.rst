@@ -63,7 +63,7 @@ The scratch model cards were copies outside the project, made only to locate the
 
 A truncation-error tolerance (trtol) of 1 in place of 7 removes the stop, because it keeps the step short into every self-timed edge. The reduced receiver deck (bias, front end and sequencer, 40 us at slow_cold) stopped at all four maximum steps of 1.7, 1.9, 2.0 and 2.1 ns with the landed options, and finished at all four with trtol 1, with trtol 2 and with chgtol 1e-16. It stopped at two of three with trtol 1 and reltol 1e-3, and at one of four with trapezoidal integration and trtol 1. In every finished run ACQ fell on the 4th falling PWM edge and DLL_EN rose on the 8th. Trtol 2 is not enough, because the one-flip-flop deck stopped in 2 of 16 runs with it.
 
-The fix is not landed, because it does not fit CI. The first 20 us of the receiver at typical, with eight to twelve simulations sharing the eight cores, cost:
+The fix is not landed, because it does not fit CI. The first 20 us of the receiver at typical (schematic netlist of commit d69d9be, counted by ngspice's rusage, with eight to twelve simulations sharing the eight cores) cost:
 
 .. list-table::
    :header-rows: 1

@@ -28,11 +28,11 @@ The test-mode pins TM, LOCK and ERRCNT[7:0] belong to the test checker, which is
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads, in the CI run of commit 263baa1 (`signoff run signoff/kilar.toml`, from a clean clone), unless a row says otherwise. No block is drawn yet, so no figure comes from an extracted layout, and no Python model exists yet.
+Every figure below comes from the schematic netlists with estimated wire loads, in the CI run of commit 263baa1 (`signoff run signoff/kilar.toml`, from a clean clone), unless a row says otherwise. The clean-clone run of `.ci/run` on commit 360e733, with the same circuits, gave the same block figures. No block is drawn yet, so no figure comes from an extracted layout, and no Python model exists yet.
 
 | row | limit | typical | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
-| decode_typical, decode: bit errors in 60 bits after lock | 0 | not measured, run stops at 41.9 us | not measured, run stops at 8.4 us | not measured, run ended by hand at 64 min | pending |
+| decode_typical, decode: bit errors in 60 bits after lock | 0 | not measured, run stops at 41.9 us | not measured, run stops at 8.4 us | not measured, run of 103 us not ended after 110 min (commit 360e733) | pending |
 | lock_time: lock from power-up | at most 40 bits | bit 25 (partial run, below) | not measured | not measured | pending |
 | no_harmonic_lock, phase_error, bits_checked, supply_current | 0.9 to 1.1 periods, 5 ns, 60, 200 uA | not measured | not measured | not measured | pending |
 | min_delay: line delay, loop capacitor full | at most 1000 ns | 679 ns | 879 ns | 558 ns | met |
@@ -42,7 +42,7 @@ Every figure below comes from the schematic netlists with estimated wire loads, 
 | lowpass_phase_margin | at least 60 deg | 68.9 deg | 68.9 deg | 69.0 deg | met |
 | averager_phase_margin | at least 60 deg | 89.8 deg | 89.9 deg | 89.7 deg | met |
 | buffer_phase_margin | at least 60 deg | 90.8 deg | 88.0 deg | 91.7 deg | met |
-| decode_fast_rate (stretch): bit errors at 1.25 Mb/s | 0 | not measured, run ended by hand at 64 min | | | stretch |
+| decode_fast_rate (stretch): bit errors at 1.25 Mb/s | 0 | not measured, run stops at 35.8 us (commit 360e733) | | | stretch |
 | model_agreement, model_errors_15pct | | | | | not built |
 | test_mode rows, flow rows | | | | | not built |
 
@@ -104,7 +104,7 @@ Times are wall-clock on the 8-core machine of this project, with other runs shar
 | receiver, first 20 us at typical, landed options (netlist of commit d69d9be, ngspice rusage, 8 to 12 runs sharing the machine) | 975 s: 20,731 points accepted, 6,084 rejected |
 | receiver, first 20 us at typical, trtol 1 (the same sharing) | 1,771 s: 38,421 points accepted, 18,568 rejected |
 
-Before the line starts, the receiver takes about 600 time points a microsecond, set by the carrier in the envelope detector; once the loop runs, about 1,700. At 20 to 30 ms a point, a whole 95 us run will take 60 to 90 minutes a corner, above the 30 minutes of the plan, so the receiver bench is given 110 minutes. The CI run of commit 263baa1 took 66 minutes for its spec check, with the fast_hot receiver and receiver_fast still running when they were ended by hand; a whole run is expected to take 80 to 110 minutes until the receiver is faster.
+Before the line starts, the receiver takes about 600 time points a microsecond, set by the carrier in the envelope detector; once the loop runs, about 1,700. At 20 to 30 ms a point, a whole 95 us run will take 60 to 90 minutes a corner, above the 30 minutes of the plan, so the receiver bench was given 110 minutes. In the clean-clone run of `.ci/run` on commit 360e733 (10:31 to 12:23, with no other load for most of it), the spec check took 6,600 s. The typical and slow_cold receivers stopped at 41.9 and 8.4 us, receiver_fast stopped at 35.8 us, and the fast_hot receiver ran until its 110-minute limit without stopping or ending. The receiver bench is now limited to 85 minutes, which holds `.ci/run` to about 90 minutes while the receiver rows are pending.
 
 
 ## Departures from the plan
