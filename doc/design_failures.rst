@@ -54,6 +54,8 @@ Runs of that one-flip-flop deck, each at four to fourteen maximum steps between 
      - 2 of 2, 1 of 3, 2 of 16
    * - trtol 1
      - 1 of 26: none at 1.0 to 2.5 ns, at all three corners and seven clock phases; one at 3.0 ns
+   * - trtol 1.5, or trtol 1 with reltol 3e-4
+     - 0 of 4, 1 of 4
    * - scratch model cards, gate-to-channel tunnelling off (``iginvlw`` or ``swigate`` 0)
      - 0 of 4 each, at the landed trtol of 7
    * - scratch model cards, overlap tunnelling, GIDL or impact ionisation off

@@ -74,7 +74,7 @@ Findings on the first cut
      - fix
      - test or run
    * - R10
-     - The receiver transient stops with "Timestep too small" at a flip-flop edge, at every corner, before its end.
+     - The receiver transient stops with "Timestep too small" at a flip-flop edge before its end (41.9 us at typical, 8.4 us at slow_cold); at fast_hot it did not end within 110 minutes.
      - blocks every receiver row
      - The stop was traced to the gate-to-channel tunnelling current of the kit's PSP model as ngspice runs it. A truncation-error tolerance of 1 removes it, but doubles the receiver's time points, so it waits for the receiver's cost to fall (R11).
      - the one-flip-flop deck and the reduced receiver deck at four maximum steps, recorded in the design-failure notes; ``receiver`` at every corner, pending

@@ -59,7 +59,7 @@ Block figures that no row holds, from the same run:
 
 A partial receiver run at typical (`signoff sim signoff/kilar.toml receiver --corner typical` on the circuits of commit 263baa1 with a 103 us stop, schematic; the run stopped at 41.9 us) locked at bit 25 from the start of the supply ramp, decoded the 15 bits after lock without error, and drew 78.7 uA after lock.
 
-The receiver run stops with "Timestep too small" at a flip-flop edge at every corner. The stop was traced to the gate-to-channel tunnelling current of the kit's PSP model as ngspice runs it, and the runs that show it are in the design-failure notes. A truncation-error tolerance of 1 removes the stop in the reduced runs, but it doubles the receiver's time points, and a whole run would then take two hours or more a corner. The receiver rows therefore stay pending until the receiver's cost falls.
+The receiver run stops with "Timestep too small" at a flip-flop edge at typical and slow_cold, and at fast_hot it runs past its time limit. The stop was traced to the gate-to-channel tunnelling current of the kit's PSP model as ngspice runs it, and the runs that show it are in the design-failure notes. A truncation-error tolerance of 1 removes the stop in the reduced runs, but it doubles the receiver's time points, and a whole run would then take two hours or more a corner. The receiver rows therefore stay pending until the receiver's cost falls.
 
 
 ## Using it
@@ -104,7 +104,7 @@ Times are wall-clock on the 8-core machine of this project, with other runs shar
 | receiver, first 20 us at typical, landed options (netlist of commit d69d9be, ngspice rusage, 8 to 12 runs sharing the machine) | 975 s: 20,731 points accepted, 6,084 rejected |
 | receiver, first 20 us at typical, trtol 1 (the same sharing) | 1,771 s: 38,421 points accepted, 18,568 rejected |
 
-Before the line starts, the receiver takes about 600 time points a microsecond, set by the carrier in the envelope detector; once the loop runs, about 1,700. At 20 to 30 ms a point, a whole 95 us run will take 60 to 90 minutes a corner, above the 30 minutes of the plan, so the receiver bench was given 110 minutes. In the clean-clone run of `.ci/run` on commit 360e733 (10:31 to 12:23, with no other load for most of it), the spec check took 6,600 s. The typical and slow_cold receivers stopped at 41.9 and 8.4 us, receiver_fast stopped at 35.8 us, and the fast_hot receiver ran until its 110-minute limit without stopping or ending. The receiver bench is now limited to 85 minutes, which holds `.ci/run` to about 90 minutes while the receiver rows are pending.
+Before the line starts, the receiver takes about 600 time points a microsecond, set by the carrier in the envelope detector; once the loop runs, about 1,700. At 20 to 30 ms a point, a whole 95 us run will take 60 to 90 minutes a corner, above the 30 minutes of the plan, so the receiver bench was given 110 minutes. In the clean-clone run of `.ci/run` on commit 360e733 (10:31 to 12:23, with no other load for most of it), the spec check took 6,600 s. The typical and slow_cold receivers stopped at 41.9 and 8.4 us, receiver_fast stopped at 35.8 us, and the fast_hot receiver ran until its 110-minute limit without stopping or ending. The receiver bench is now limited to 85 minutes, so `.ci/run` is expected to take about 90 minutes while the receiver rows are pending; that limit has not yet been measured in a run of `.ci/run`.
 
 
 ## Departures from the plan
