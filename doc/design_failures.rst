@@ -65,6 +65,24 @@ The scratch model cards were copies outside the project, made only to locate the
 
 A truncation-error tolerance (trtol) of 1 in place of 7 removes the stop, because it keeps the step short into every self-timed edge. The reduced receiver deck (bias, front end and sequencer, 40 us at slow_cold) stopped at all four maximum steps of 1.7, 1.9, 2.0 and 2.1 ns with the landed options, and finished at all four with trtol 1, with trtol 2 and with chgtol 1e-16. It stopped at two of three with trtol 1 and reltol 1e-3, and at one of four with trapezoidal integration and trtol 1. In every finished run ACQ fell on the 4th falling PWM edge and DLL_EN rose on the 8th. Trtol 2 is not enough, because the one-flip-flop deck stopped in 2 of 16 runs with it.
 
+Three later findings narrow the mechanism. Each stop names a "trouble" node, and in the 59 stops of the small decks examined it was always one of the first nodes in netlist order: the first node that no source fixes in the one-flip-flop decks, and IBIAS or RSTN, far from any flip-flop, in the reduced receiver deck. ngspice names the first node in netlist order that fails its convergence test, so nodes across the whole circuit had failed, not only the flip-flop's. A DC sweep of one kit NMOS (0.42/0.13 um, ss, 0 C) from -60 to 60 V on its gate and then on its drain kept the gate current under 4 nA, so the failed iterate does not come from an overflow of the tunnelling current itself. And a sharper clock does not help: with three or five kit inverters ahead of the flip-flop, the one-flip-flop deck still stopped in 2 of 5 runs each (1.7 to 2.3 ns).
+
+The truncation-error control explains why the step is long at a flip-flop's edge. ngspice bounds each charge's error by reltol times the larger of the charge and chgtol, and chgtol is 10 fC by default. A flip-flop's nodes hold a few fC, so their error bound is set by that floor and is several times looser than the one on the line's 74 fF timing nodes or on the front end, and a long step can begin a flip-flop's edge unseen. Trtol 1 tightens every bound sevenfold; chgtol 1e-15 tightens only the floor, tenfold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck, chgtol 1e-15 with the landed options
+     - stops
+   * - one flip-flop, slow_cold, phases 0.3, 0.5 and 0.8, 1.7 to 3.0 ns
+     - 1 of 14, at 3.0 ns
+   * - one flip-flop, typical and fast_hot, 1.9, 2.1, 2.5 and 3.0 ns
+     - 0 of 8
+   * - reduced receiver deck, slow_cold, 1.7, 1.9, 2.0 and 2.1 ns
+     - 0 of 4; ACQ on the 4th falling PWM edge and DLL_EN on the 8th in each
+
+It holds as well as trtol 1 does, at less cost, but not at a cost that fits (table below).
+
 The fix is not landed, because it does not fit CI. The first 20 us of the receiver at typical (schematic netlist of commit d69d9be, counted by ngspice's rusage, with eight to twelve simulations sharing the eight cores) cost:
 
 .. list-table::
@@ -96,7 +114,44 @@ The fix is not landed, because it does not fit CI. The first 20 us of the receiv
      - 156,913
      - 1,298 s
 
+With the start-up logic frozen (R16), the same 20 us (schematic netlist of this commit, three to ten simulations sharing the machine) cost:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - accepted points
+     - rejected points
+     - Newton iterations
+     - wall time
+     - points a microsecond, before and after the line starts
+   * - landed (gear, trtol 7)
+     - 20,530
+     - 6,016
+     - 104,287
+     - 900 s
+     - 610, 1,600
+   * - gear, trtol 1
+     - 37,840
+     - 18,245
+     - 186,321
+     - 1,677 s
+     - 970, 3,200
+   * - gear, chgtol 1e-15
+     - 33,620
+     - 14,380
+     - 164,719
+     - 1,386 s
+     - 780, 2,950
+
+Freezing the start-up logic took 1% off the points, since the counter toggled only once a bit. Chgtol 1e-15 costs 12% fewer Newton iterations than trtol 1 and 58% more than the landed options; after the line starts, it nearly doubles the points, because the line's switching nodes and the logic's hold charges under 10 fC alike.
+
 Backward Euler (gear with maxord 1) had not finished the same 20 us after 2,990 s, and gear with chgtol 1e-16 not after 1,600 s. With trtol 1 the receiver takes about 970 points a microsecond before the line starts and 3,300 after it, twice the landed figures. Whole runs at trtol 1 (the receiver at all three corners and receiver_fast at typical, sharing the machine with a 30-sample front-end run) had not finished after 68 to 70 CPU minutes; receiver_fast was ended by its 80-minute limit and the receiver runs were ended by hand. Estimated from these point rates, a whole trtol-1 receiver run takes two hours or more a corner, against 40 minutes in the plan, so the receiver's cost must fall about threefold before this fix can be landed (R11). The receiver rows stay on the pending list until then.
+
+Sequencer counted an edge twice at reltol 1e-3
+----------------------------------------------
+
+A receiver run at reltol 1e-3 once showed the sequencer counting a PWM edge twice (R11). The reduced receiver deck (bias, front end and sequencer, 40 us at slow_cold, gear, trtol 7) was run again at reltol 1e-3 with the gated sequencer of R16, saving PWM, the counter's clock and its first flip-flop's QN. At a 1.9 ns maximum step, that flip-flop toggled at 8.801 us, 1.5 ns before the falling PWM edge, while its clock lay at 0 V, toggled back on the clock's rising edge at 8.803 us, and toggled again at 9.381 us on a falling clock edge. PWM had no two edges closer than 50 ns in any of the four runs (1.9, 2.0, 2.1 and 2.3 ns), and the clock had no glitch in the accepted points. A flip-flop that changes with its clock held low is the simulator's, not the circuit's. The reading that fits, not traced further, is that at the loose tolerance Newton settles the latch on its other state within a long step while another block switches. Two of the four runs stopped with "Timestep too small" (2.0 and 2.3 ns), and both finished ones counted wrong. At reltol 1e-4, ACQ fell on the 4th falling PWM edge and DLL_EN rose on the 8th in every finished run, so the tolerance stays at 1e-4. No circuit change was tried for it: the flip-flop changed state with no edge at its clock, which no counter design addresses.
 
 Lock spent 11 bits with an unchanging delay
 -------------------------------------------
@@ -107,3 +162,8 @@ Receiver over its transistor budget
 -----------------------------------
 
 The first netlist counted 661 MOS against the 650 that keep the receiver bench within its run time. The swallower gated REF with an AND gate and matched it with a second gate in FB. It now drives the data input of the detector's reference flip-flop, which removes both gates and leaves 649 MOS.
+
+Freezing gates put the receiver over its transistor budget
+----------------------------------------------------------
+
+The two NOR gates that freeze the sequencer's counter and the swallower (R16) replace two inverters and add 4 MOS, so the receiver counts 653 MOS against the plan's 650. The only 4-MOS saving found was a NAND with one inverted input in place of the decoder's XNOR, which decodes every pair of samples that one pulse can give in the same way; it was not taken, because the specification names the XNOR. The 4 added MOS add about 0.6% to the cost of a time point, while the freeze took 1% off the receiver's time points over its first 20 us, so the budget is left exceeded and stated here and in the README.

@@ -76,8 +76,18 @@ Findings on the first cut
    * - R10
      - The receiver transient stops with "Timestep too small" at a flip-flop edge before its end (41.9 us at typical, 8.4 us at slow_cold); at fast_hot it did not end within 110 minutes.
      - blocks every receiver row
-     - The stop was traced to the gate-to-channel tunnelling current of the kit's PSP model as ngspice runs it. A truncation-error tolerance of 1 removes it, but doubles the receiver's time points, so it waits for the receiver's cost to fall (R11).
+     - The stop was traced to the gate-to-channel tunnelling current of the kit's PSP model as ngspice runs it, and to a step that begins a flip-flop's edge unseen because the flip-flop's charges fall under ngspice's 10 fC charge floor. A truncation-error tolerance of 1, or chgtol 1e-15, removes it in the small decks, but each nearly doubles the receiver's time points after the line starts, so neither is landed until the receiver's cost falls (R11).
      - the one-flip-flop deck and the reduced receiver deck at four maximum steps, recorded in the design-failure notes; ``receiver`` at every corner, pending
+   * - R11
+     - The receiver costs too much for CI: about 600 time points a microsecond before the line starts and 1,600 after, about 4 Newton iterations a point, and 90% of the time in device evaluation.
+     - erodes CI; with R10, blocks every receiver row
+     - Not met. The sequencer's double count at reltol 1e-3 was traced to the simulator: the counter's first flip-flop changed state with its clock held low, while PWM had no glitch, so the tolerance stays at 1e-4. Freezing the start-up logic (R16) took 1% off the first 20 us. From the measured rates, a whole run at the landed options needs about 770,000 Newton iterations, 2.6 times the 300,000 that 40 minutes allow at 8 ms an iteration, and at trtol 1 about five times; chgtol 1e-15 removes the stop in the small decks at 12% less than trtol 1.
+     - the reduced deck at reltol 1e-3 and the first 20 us of the receiver at typical, recorded in the design-failure notes; the run-time table of the README
+   * - R16
+     - The sequencer's counter and the swallower kept switching after start-up: 8 flip-flop clock edges a bit where 5 do work.
+     - erodes supply current and the receiver run
+     - Fixed: a NOR in place of each clock inverter holds the counter's clock low once DLL_EN is high and the swallower's once PASS is high.
+     - the reduced deck at four maximum steps (ACQ on the 4th falling PWM edge, DLL_EN on the 8th, no clock edge after DLL_EN); ``receiver`` idd_ua, pending with R10
 
 Cases of the second reading
 ---------------------------

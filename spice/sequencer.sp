@@ -1,10 +1,13 @@
 * KILAR start-up sequencer
 .subckt sequencer PWM RSTN ACQ DLL_EN VDD VSS
 
-* Count falling PWM edges
+* Count falling PWM edges until the loop starts
 * Counting falling rather than rising edges saves a retiming flip-flop,
 * and DLL_EN still changes just after a falling edge, so no runt enters the line.
-XINV PWMB PWM VDD VSS sg13g2_inv_1
+* The NOR stops the count once DLL_EN is high (R16): the counter then holds still,
+* drawing no switching current, instead of toggling on every bit. DLL_EN rises while
+* PWM is low, so the gated clock only falls then, which no flip-flop acts on.
+XCKG PWMB PWM DLL_EN VDD VSS sg13g2_nor2_1
 XC0 Q0 QB0 PWMB QB0 RSTN VDD VSS sg13g2_dfrbp_1
 XC1 Q1 QB1 QB0 QB1 RSTN VDD VSS sg13g2_dfrbp_1
 

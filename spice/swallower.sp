@@ -4,7 +4,10 @@
 * Arm on the first falling REF edge after DLL_EN
 * PASS feeds the data input of the detector's reference flip-flop, so the first
 * rising edge clocks in a zero and is dropped. PASS changes only while REF is low.
-XINV REFB REF VDD VSS sg13g2_inv_1
+* Once PASS is high the NOR holds the clock low (R16), so the flip-flop stops
+* switching on every REF edge. PASS rises just after the gated clock does, so the
+* clock only falls then, which the flip-flop does not act on.
+XCKG REFB REF PASS VDD VSS sg13g2_nor2_1
 XARM PASS REFB DLL_EN DLL_EN VDD VSS sg13g2_dfrbpq_1
 
 * Wire loads

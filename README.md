@@ -103,14 +103,24 @@ Times are wall-clock on the 8-core machine of this project, with other runs shar
 | receiver_fast | over 35 min, not finished |
 | receiver, first 20 us at typical, landed options (netlist of commit d69d9be, ngspice rusage, 8 to 12 runs sharing the machine) | 975 s: 20,731 points accepted, 6,084 rejected |
 | receiver, first 20 us at typical, trtol 1 (the same sharing) | 1,771 s: 38,421 points accepted, 18,568 rejected |
+| receiver with the start-up logic frozen (this commit), first 20 us at typical, landed options (ngspice rusage, 3 to 10 runs sharing) | 900 s: 20,530 points accepted, 6,016 rejected, 104,287 iterations |
+| the same, trtol 1 | 1,677 s: 37,840 accepted, 18,245 rejected, 186,321 iterations |
+| the same, chgtol 1e-15 | 1,386 s: 33,620 accepted, 14,380 rejected, 164,719 iterations |
+| receiver with the start-up logic frozen, `signoff sim` at typical, landed options, to its stop at 45.8 us (4 to 10 runs sharing) | 2,961 s: 61,050 accepted, 23,210 rejected |
+| delay_line at typical, landed options / chgtol 1e-15 (6 to 9 runs sharing) | 407 s / 677 s |
+| front_end at typical, two mismatch samples, landed options / chgtol 1e-15 (the same sharing) | 327 s / 340 s |
 
 Before the line starts, the receiver takes about 600 time points a microsecond, set by the carrier in the envelope detector; once the loop runs, about 1,700. At 20 to 30 ms a point, a whole 95 us run will take 60 to 90 minutes a corner, above the 30 minutes of the plan, so the receiver bench was given 110 minutes. In the clean-clone run of `.ci/run` on commit 360e733 (10:31 to 12:23, with no other load for most of it), the spec check took 6,600 s. The typical and slow_cold receivers stopped at 41.9 and 8.4 us, receiver_fast stopped at 35.8 us, and the fast_hot receiver ran until its 110-minute limit without stopping or ending. The receiver bench is now limited to 85 minutes, so `.ci/run` is expected to take about 90 minutes while the receiver rows are pending; that limit has not yet been measured in a run of `.ci/run`.
+
+From the rates above, a whole 103 us receiver run at the landed options takes about 200,000 time points, 12 us at about 610 a microsecond and 91 us at about 1,600, and at about 4 Newton iterations a point and 7 to 9 ms an iteration that is 90 to 120 minutes a corner. The 40 minutes a corner of the plan allow about 300,000 iterations, about 40% of that; the settings that remove the stop (trtol 1, chgtol 1e-15) need about twice the landed points after the line starts (R11, still open).
 
 
 ## Departures from the plan
 
 The sequencer counts falling PWM edges. ACQ falls on the 4th and DLL_EN rises on the 8th, just after a falling edge, so no runt enters the line and no retiming flip-flop is needed.
 
-The swallower does not gate REF. It drives the data input of the phase detector's reference flip-flop, which therefore clocks in a zero on the first REF edge after DLL_EN. REF and FB clock identical flip-flops directly, so no gate delay in the feedback path needs matching, and the receiver stays under 650 transistors.
+The sequencer stops counting once DLL_EN is high, and the swallower stops once PASS is high (R16): a NOR in place of each clock inverter holds the clock low. The two NORs add 4 MOS, so the receiver has 653 MOS against the plan's budget of 650, counted from the netlist; at about 0.6% more cost a point, this was taken over a decoder gate other than the XNOR that the specification names. Counted from the netlist, once the loop runs the flip-flops see 5 rising clock edges a bit (the detector's two, on REF and FB, and the decoder's three, on taps 16, 20 and 36) instead of 8 (also the swallower's on every REF edge, the counter's first flip-flop on every bit and its second every other bit, and the ACQ and DLL_EN flip-flops every fourth bit).
+
+The swallower does not gate REF. It drives the data input of the phase detector's reference flip-flop, which therefore clocks in a zero on the first REF edge after DLL_EN. REF and FB clock identical flip-flops directly, so no gate delay in the feedback path needs matching, and the receiver came to 649 transistors.
 
 The V-to-I of the line reaches its current cap only near VDD, and the pump current is 4 uA. With a steep V-to-I, VCTRL first had to fall through about 0.75 V in which the delay did not change, which cost 11 bits of lock time.
