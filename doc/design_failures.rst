@@ -146,6 +146,8 @@ With the start-up logic frozen (R16), the same 20 us (schematic netlist of this 
 
 Freezing the start-up logic took 1% off the points, since the counter toggled only once a bit. Chgtol 1e-15 costs 12% fewer Newton iterations than trtol 1 and 58% more than the landed options; after the line starts, it nearly doubles the points, because the line's switching nodes and the logic's hold charges under 10 fC alike.
 
+In the clean-clone run of ``.ci/run`` on the commit that froze the start-up logic, receiver_fast at typical ran its whole 51.2 us at the landed options for the first time (0 errors in 40 bits; it had stopped at 35.8 us before), while the receiver still stopped at all three corners (45.8, 8.4 and 22.4 us). One finished run shows no fix; the freeze removes clock events that could stop the run, but the line's and the decoder's remain.
+
 Backward Euler (gear with maxord 1) had not finished the same 20 us after 2,990 s, and gear with chgtol 1e-16 not after 1,600 s. With trtol 1 the receiver takes about 970 points a microsecond before the line starts and 3,300 after it, twice the landed figures. Whole runs at trtol 1 (the receiver at all three corners and receiver_fast at typical, sharing the machine with a 30-sample front-end run) had not finished after 68 to 70 CPU minutes; receiver_fast was ended by its 80-minute limit and the receiver runs were ended by hand. Estimated from these point rates, a whole trtol-1 receiver run takes two hours or more a corner, against 40 minutes in the plan, so the receiver's cost must fall about threefold before this fix can be landed (R11). The receiver rows stay on the pending list until then.
 
 Sequencer counted an edge twice at reltol 1e-3

@@ -59,7 +59,7 @@ Block figures that no row holds, from the same run:
 
 A partial receiver run at typical (`signoff sim signoff/kilar.toml receiver --corner typical` on the circuits of commit 263baa1 with a 103 us stop, schematic; the run stopped at 41.9 us) locked at bit 25 from the start of the supply ramp, decoded the 15 bits after lock without error, and drew 78.7 uA after lock.
 
-The receiver run stops with "Timestep too small" at a flip-flop edge at typical and slow_cold, and at fast_hot it runs past its time limit. The stop was traced to the gate-to-channel tunnelling current of the kit's PSP model as ngspice runs it, and the runs that show it are in the design-failure notes. A truncation-error tolerance of 1 removes the stop in the reduced runs, but it doubles the receiver's time points, and a whole run would then take two hours or more a corner. The receiver rows therefore stay pending until the receiver's cost falls.
+The receiver run stops with "Timestep too small" at a flip-flop edge at all three corners (45.8 us at typical, 8.4 us at slow_cold and 22.4 us at fast_hot in the CI run of commit 6716af0). The stop was traced to the gate-to-channel tunnelling current of the kit's PSP model as ngspice runs it, and to flip-flop charges under ngspice's 10 fC charge floor; the runs that show it are in the design-failure notes. A truncation-error tolerance of 1, or chgtol 1e-15, removes the stop in the reduced runs, but either nearly doubles the receiver's time points once the line runs, and a whole run would then take two hours or more a corner. The receiver rows therefore stay pending until the receiver's cost falls.
 
 
 ## Using it
@@ -100,17 +100,21 @@ Times are wall-clock on the 8-core machine of this project, with other runs shar
 | receiver, first 10 us at typical (661 MOS, 1 ns step, alone) | 185 s |
 | receiver, first 24 us at typical (649 MOS, 2 ns step, 8 runs sharing the machine) | 15 min |
 | receiver, to its stop at 41.9 us at typical (13 runs sharing the machine) | 42 min |
-| receiver_fast | over 35 min, not finished |
+| receiver_fast, before the freeze | over 35 min, not finished |
 | receiver, first 20 us at typical, landed options (netlist of commit d69d9be, ngspice rusage, 8 to 12 runs sharing the machine) | 975 s: 20,731 points accepted, 6,084 rejected |
 | receiver, first 20 us at typical, trtol 1 (the same sharing) | 1,771 s: 38,421 points accepted, 18,568 rejected |
-| receiver with the start-up logic frozen (this commit), first 20 us at typical, landed options (ngspice rusage, 3 to 10 runs sharing) | 900 s: 20,530 points accepted, 6,016 rejected, 104,287 iterations |
+| receiver with the start-up logic frozen (commit 6716af0), first 20 us at typical, landed options (ngspice rusage, 3 to 10 runs sharing) | 900 s: 20,530 points accepted, 6,016 rejected, 104,287 iterations |
 | the same, trtol 1 | 1,677 s: 37,840 accepted, 18,245 rejected, 186,321 iterations |
 | the same, chgtol 1e-15 | 1,386 s: 33,620 accepted, 14,380 rejected, 164,719 iterations |
 | receiver with the start-up logic frozen, `signoff sim` at typical, landed options, to its stop at 45.8 us (4 to 10 runs sharing) | 2,961 s: 61,050 accepted, 23,210 rejected |
 | delay_line at typical, landed options / chgtol 1e-15 (6 to 9 runs sharing) | 407 s / 677 s |
+| receiver_fast at typical, landed options, in the clean-clone `.ci/run` of commit 6716af0: whole 51.2 us run | 4,021 s: 98,186 accepted, 42,419 rejected, 592,284 iterations |
 | front_end at typical, two mismatch samples, landed options / chgtol 1e-15 (the same sharing) | 327 s / 340 s |
 
-Before the line starts, the receiver takes about 600 time points a microsecond, set by the carrier in the envelope detector; once the loop runs, about 1,700. At 20 to 30 ms a point, a whole 95 us run will take 60 to 90 minutes a corner, above the 30 minutes of the plan, so the receiver bench was given 110 minutes. In the clean-clone run of `.ci/run` on commit 360e733 (10:31 to 12:23, with no other load for most of it), the spec check took 6,600 s. The typical and slow_cold receivers stopped at 41.9 and 8.4 us, receiver_fast stopped at 35.8 us, and the fast_hot receiver ran until its 110-minute limit without stopping or ending. The receiver bench is now limited to 85 minutes, so `.ci/run` is expected to take about 90 minutes while the receiver rows are pending; that limit has not yet been measured in a run of `.ci/run`.
+Before the line starts, the receiver takes about 600 time points a microsecond, set by the carrier in the envelope detector; once the loop runs, about 1,700. At 20 to 30 ms a point, a whole 95 us run will take 60 to 90 minutes a corner, above the 30 minutes of the plan, so the receiver bench was given 110 minutes. In the clean-clone run of `.ci/run` on commit 360e733 (10:31 to 12:23, with no other load for most of it), the spec check took 6,600 s. The typical and slow_cold receivers stopped at 41.9 and 8.4 us, receiver_fast stopped at 35.8 us, and the fast_hot receiver ran until its 110-minute limit without stopping or ending. The receiver bench is now limited to 85 minutes; in the run described next no receiver reached that limit, and `.ci/run` took 93 minutes, most of it receiver_fast's 67 minutes after the front-end samples.
+
+
+The clean-clone run of `.ci/run` on commit 6716af0 (16:25 to 17:59, shared/ copied beside the clone, empty HOME, nothing else running after its first 20 minutes) took 5,608 s: 57 pytest cases passed, and signoff ended SIGNOFF OPEN with exit 0, every failed row on the pending list. The spec check took 5,591 s. The receiver stopped with "Timestep too small" at 45.8 us at typical, 8.4 us at slow_cold and 22.4 us at fast_hot. receiver_fast waited for the 30 front-end samples, started 26 minutes in, and ran its whole 51.2 us at typical for the first time: 0 errors in 40 bits at 1.25 Mb/s (the stretch row decode_fast_rate, schematic), in 67 minutes. The block figures equal those of commit 263baa1.
 
 From the rates above, a whole 103 us receiver run at the landed options takes about 200,000 time points, 12 us at about 610 a microsecond and 91 us at about 1,600, and at about 4 Newton iterations a point and 7 to 9 ms an iteration that is 90 to 120 minutes a corner. The 40 minutes a corner of the plan allow about 300,000 iterations, about 40% of that; the settings that remove the stop (trtol 1, chgtol 1e-15) need about twice the landed points after the line starts (R11, still open).
 
