@@ -114,7 +114,7 @@ The fix is not landed, because it does not fit CI. The first 20 us of the receiv
      - 156,913
      - 1,298 s
 
-With the start-up logic frozen (R16), the same 20 us (schematic netlist of this commit, three to ten simulations sharing the machine) cost:
+With the start-up logic frozen (R16), the same 20 us (schematic netlist of commit 6716af0, three to ten simulations sharing the machine) cost:
 
 .. list-table::
    :header-rows: 1

@@ -113,8 +113,7 @@ Times are wall-clock on the 8-core machine of this project, with other runs shar
 
 Before the line starts, the receiver takes about 600 time points a microsecond, set by the carrier in the envelope detector; once the loop runs, about 1,700. At 20 to 30 ms a point, a whole 95 us run will take 60 to 90 minutes a corner, above the 30 minutes of the plan, so the receiver bench was given 110 minutes. In the clean-clone run of `.ci/run` on commit 360e733 (10:31 to 12:23, with no other load for most of it), the spec check took 6,600 s. The typical and slow_cold receivers stopped at 41.9 and 8.4 us, receiver_fast stopped at 35.8 us, and the fast_hot receiver ran until its 110-minute limit without stopping or ending. The receiver bench is now limited to 85 minutes; in the run described next no receiver reached that limit, and `.ci/run` took 93 minutes, most of it receiver_fast's 67 minutes after the front-end samples.
 
-
-The clean-clone run of `.ci/run` on commit 6716af0 (16:25 to 17:59, shared/ copied beside the clone, empty HOME, nothing else running after its first 20 minutes) took 5,608 s: 57 pytest cases passed, and signoff ended SIGNOFF OPEN with exit 0, every failed row on the pending list. The spec check took 5,591 s. The receiver stopped with "Timestep too small" at 45.8 us at typical, 8.4 us at slow_cold and 22.4 us at fast_hot. receiver_fast waited for the 30 front-end samples, started 26 minutes in, and ran its whole 51.2 us at typical for the first time: 0 errors in 40 bits at 1.25 Mb/s (the stretch row decode_fast_rate, schematic), in 67 minutes. The block figures equal those of commit 263baa1.
+The clean-clone run of `.ci/run` on commit 6716af0 (16:25 to 17:59, shared/ copied beside the clone, empty HOME, nothing else running after its first 20 minutes) took 5,608 s: 57 pytest cases passed, and signoff ended SIGNOFF OPEN with exit 0, every failed row on the pending list. By the CI log, its parts were: the spec check 5,591 s, the fault run 3 s, the lock check 0 s, pytest 2.6 s, and the package installs and the stimulus check the remaining 11 s. The receiver stopped with "Timestep too small" at 45.8 us at typical, 8.4 us at slow_cold and 22.4 us at fast_hot. receiver_fast waited for the 30 front-end samples, started 26 minutes in, and ran its whole 51.2 us at typical for the first time: 0 errors in 40 bits at 1.25 Mb/s (the stretch row decode_fast_rate, schematic), in 67 minutes. The block figures equal those of commit 263baa1.
 
 From the rates above, a whole 103 us receiver run at the landed options takes about 200,000 time points, 12 us at about 610 a microsecond and 91 us at about 1,600, and at about 4 Newton iterations a point and 7 to 9 ms an iteration that is 90 to 120 minutes a corner. The 40 minutes a corner of the plan allow about 300,000 iterations, about 40% of that; the settings that remove the stop (trtol 1, chgtol 1e-15) need about twice the landed points after the line starts (R11, still open).
 
