@@ -1,12 +1,14 @@
 # KILAR
 PYTHON ?= python3
 CONFIG = signoff/kilar.toml
+LAYOUT_CONFIG = signoff/front_end.toml
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RUN = build/signoff/kilar.sim.receiver/spec/receiver/typical
 
-.PHONY: sim corners test pytest signoff stimuli
+.PHONY: sim corners test pytest signoff stimuli layout
 
 # Receiver at typical, decoded bits against the sent ones
-sim:
+sim: layout
 	signoff sim $(CONFIG) receiver --corner typical
 	$(PYTHON) -m kilar.bits $(RUN)/receiver.dat tests/cases/prbs7_103.bits
 
@@ -17,11 +19,35 @@ corners: signoff
 stimuli:
 	$(PYTHON) -m kilar.stimulus
 
-# Measurement tests, then the sign-off
+# Measurement tests, then the sign-off of the receiver and of the drawn core
 test: pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run $(LAYOUT_CONFIG)
+
+# Draw the front-end core
+layout:
+	$(KLAYOUT_PYTHON) layout/front_end.py build/gds
+
+# Shortest bench of every block at the supply crossings, outside CI
+CROSSINGS = crossings/kilar.toml
+CROSSING_CORNERS = slow_cold_high slow_cold_high_crossed fast_hot_low fast_hot_low_crossed \
+                   slow_cold_crossed fast_hot_crossed
+CROSSING_BENCHES = delay_line buffer lowpass averager comparator front_end
+CROSSING_RUNS = $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),crossing.$(bench).$(corner)))
+bench_of = $(word 1,$(subst ., ,$(1)))
+corner_of = $(word 2,$(subst ., ,$(1)))
+
+.PHONY: crossings
+crossings: $(CROSSING_RUNS)
+
+# Run one bench at one corner into build/crossings/BENCH/CORNER; the front end runs one sample
+crossing.%: layout
+	@echo "crossings: $(call bench_of,$*) at $(call corner_of,$*)"
+	signoff sim $(CROSSINGS) $(call bench_of,$*) --corner $(call corner_of,$*) \
+	  $(if $(filter front_end,$(call bench_of,$*)),--samples 0) \
+	  --out build/crossings/$(call bench_of,$*)/$(call corner_of,$*)

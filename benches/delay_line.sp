@@ -57,10 +57,10 @@ set vh = $&vh
 set dmin = $&dmin
 set wmin = $&wmin
 
-* Maximum delay, VCTRL at 0
+* Maximum delay, VCTRL at 0, run long enough to time a pulse at the 2 us limit
 alterparam vctrl = 0
 reset
-tran 2n 3.4u 0 2n
+tran 2n 4.2u 0 2n
 meas tran dmax trig v(ref) val=$vh rise=1 targ v(t36) val=$vh rise=1
 meas tran wmax trig v(t36) val=$vh rise=1 targ v(t36) val=$vh fall=1
 let stop = dmax + 1.2e-6

@@ -47,9 +47,9 @@ XCLK pwmq pwm vdd vdd vdd 0 sg13g2_dfrbpq_1
 XAND pwma pwm vdd vdd 0 sg13g2_and2_1
 
 * Start at a bit boundary from the state that the first run settled
-.ic v(xfe.vth)={vth0} v(xfe.xavg.avg)={avg0} v(xfe.lpf)={lpf0} v(xfe.xlpf.xcore.mid)={mid0}
+.ic v(xfe.vth)={vth0} v(xfe.xavg.avg)={avg0} v(xfe.lpf)={lpf0} v(xfe.xlpf.mid)={mid0}
 + v(xfe.env)={env0} v(xfe.xdet.hold)={hold0}
-.save v(pwm) v(xfe.vth) v(vdd) v(xfe.lpf) v(xfe.xavg.avg) v(xfe.xlpf.xcore.mid) v(xfe.env) v(xfe.xdet.hold)
+.save v(pwm) v(xfe.vth) v(vdd) v(xfe.lpf) v(xfe.xavg.avg) v(xfe.xlpf.mid) v(xfe.env) v(xfe.xdet.hold)
 
 .control
 set wr_singlescale
@@ -66,7 +66,7 @@ echo "vth_settled_v = $&vth_settled"
 meas tran vth_end find v(xfe.vth) at=24u
 meas tran avg_end find v(xfe.xavg.avg) at=24u
 meas tran lpf_end find v(xfe.lpf) at=24u
-meas tran mid_end find v(xfe.xlpf.xcore.mid) at=24u
+meas tran mid_end find v(xfe.xlpf.mid) at=24u
 meas tran env_end find v(xfe.env) at=24u
 meas tran hold_end find v(xfe.xdet.hold) at=24u
 set preset = ( vth0 $&vth_settled avg0 $&avg_end lpf0 $&lpf_end mid0 $&mid_end env0 $&env_end hold0 $&hold_end )

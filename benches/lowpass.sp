@@ -30,13 +30,13 @@ XAND pwma pwm vdd vdd 0 sg13g2_and2_1
 * A 1 H coil closes the loop at DC and a 1 F capacitor injects the test signal, so the
 * operating point is that of the closed filter.
 VIN in 0 {venv}
-XOUTER in outa loopa outa vbn vdd 0 lowpass_loops
+XOUTER in outa loopa outa vbn vdd 0 lowpass
 XWA outa 0 cparasitic c=10f
 LBA outa loopa 1
 CBA loopa inja 1
 VINJA inja 0 dc 0 ac 1
 
-XINNER in outb outb loopb vbn vdd 0 lowpass_loops
+XINNER in outb outb loopb vbn vdd 0 lowpass
 XWB outb 0 cparasitic c=10f
 LBB outb loopb 1
 CBB loopb injb 1

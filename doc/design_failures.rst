@@ -150,6 +150,32 @@ In the clean-clone run of ``.ci/run`` on the commit that froze the start-up logi
 
 Backward Euler (gear with maxord 1) had not finished the same 20 us after 2,990 s, and gear with chgtol 1e-16 not after 1,600 s. With trtol 1 the receiver takes about 970 points a microsecond before the line starts and 3,300 after it, twice the landed figures. Whole runs at trtol 1 (the receiver at all three corners and receiver_fast at typical, sharing the machine with a 30-sample front-end run) had not finished after 68 to 70 CPU minutes; receiver_fast was ended by its 80-minute limit and the receiver runs were ended by hand. Estimated from these point rates, a whole trtol-1 receiver run takes two hours or more a corner, against 40 minutes in the plan, so the receiver's cost must fall about threefold before this fix can be landed (R11). The receiver rows stay on the pending list until then.
 
+The solution that every retry starts from is not a number. With ``set ngdebug`` before the transient, the one-flip-flop deck at slow_cold (gear, 2.0 ns maximum step, stop at 45.9 us) printed "non-convergence, node clk is nan" for each attempt before the stop, clk being the first node in netlist order. Once one Newton solve has left a NaN in the solution vector, the compiled PSP is evaluated at it on every later attempt and every attempt fails, so the step falls by eight each time down to 2.5e-21 s. This is why every stop names one of the first nodes and why the step size at the stop is always the same. Where the first NaN comes from was not found; the same kit NMOS evaluated at gate or drain voltages up to 1e5 V gave finite currents. Two Newton settings were tried on the same deck and changed nothing useful. An iteration limit (itl4) of 3 or 100 gave results identical to the default to the last iteration, because ngspice raises any transient limit below 100 to 100, and itl4 1000 stopped both runs earlier (2.0 and 2.1 ns). ``newtrunc`` gave identical results as well.
+
+A flip-flop with no latch was tried as the cure. A true single-phase clock flip-flop of 13 MOS, with reset, finished all six runs of the one-flip-flop deck at slow_cold (1.7 to 2.5 ns maximum step) at the landed options, and cleared correctly when reset with its clock high, as the phase detector needs. It cannot be used, because its output node is dynamic while the clock is low. At fast_hot the toggle lost its state about 20 ns after every falling clock edge and counted 19 rising output edges for 20 clock edges, and with the smooth clock of the deck it also toggled on falling edges. A weak keeper (0.3/1 um) on that node held the state, but then the deck stopped again with "Timestep too small" at fast_hot at 4.5 us. So the stop follows regeneration itself, and every static flip-flop regenerates.
+
+The receiver's time points follow the truncation-error floor of the MOS devices' own charges, not any one node. The line alone (38 stages with the phase detector and sampler loads, 1 MHz PWM, VCTRL held at 0.38 V, typical, counted from 3 to 8 us) took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting or circuit
+     - points a microsecond
+   * - landed options
+     - 1,368
+   * - output inverter at 0.13 um or 1 um length
+     - 1,399 and 1,332
+   * - 37 fF of cap_cmim on every tap
+     - 1,630
+   * - reltol 1e-3
+     - 574, with the line delay 1.3 ns longer
+   * - reltol 1e-3 and chgtol 1e-16
+     - 1,440
+   * - chgtol 1e-15, with or without cap_cmim on every stage node
+     - 2,561 and 2,579
+
+ngspice bounds each charge's error by reltol times the larger of the charge and chgtol, and each MOS carries its own terminal charges of well under 1 fC, so the product of reltol and chgtol sets every device's bound. The points scale as its cube root (tenfold looser gives 2.4 times fewer points, tenfold tighter 1.9 times more), and slower or faster edges change nothing, because the truncation error is scale-free. No tolerance can therefore be loosened for the line and kept tight for the flip-flops. The first 30 us of the receiver at typical (netlist of commit 6716af0, six runs sharing the machine) cost 200,295 Newton iterations and 677 s at the landed options, 215,121 with a 4 ns maximum step, 216,676 with none, 200,284 with gear of maximum order 3, and 328,242 (1,091 s) with chgtol 1e-15 and a 4 ns step; trapezoidal integration stopped at 28.0 us. The maximum step is therefore not what sets the receiver's cost once the line runs.
+
 Sequencer counted an edge twice at reltol 1e-3
 ----------------------------------------------
 
@@ -169,3 +195,25 @@ Freezing gates put the receiver over its transistor budget
 ----------------------------------------------------------
 
 The two NOR gates that freeze the sequencer's counter and the swallower (R16) replace two inverters and add 4 MOS, so the receiver counts 653 MOS against the plan's 650. The only 4-MOS saving found was a NAND with one inverted input in place of the decoder's XNOR, which decodes every pair of samples that one pulse can give in the same way; it was not taken, because the specification names the XNOR. The 4 added MOS add about 0.6% to the cost of a time point, while the freeze took 1% off the receiver's time points over its first 20 us, so the budget is left exceeded and stated here and in the README.
+
+Comparator followed one node of its first stage
+-----------------------------------------------
+
+The first comparator had a class-A second stage whose PMOS was driven by one side of the first stage alone, so its trip point sat where that PMOS balanced its 2.5 uA sink, about 16 mV from the input balance, and its cross-coupled loads at 0.7 of the diodes gave no hysteresis (R15). On the new ``comparator`` bench the old circuit gave 0.70 mV of hysteresis and -16.1 mV of offset at typical. A PMOS on each side of the first stage now drives an NMOS mirror, so the output switches when the first stage flips, and the cross-coupled loads are 1.2 of the diodes. Loads of 3 by 3 um gave 0.64 mV of offset sigma but took 60 ns from the input balance to the output at 0.75 mV/ns, because the losing node must swing about 0.35 V on the pair's small imbalance current. Loads of 2 by 2 um take 44 to 50 ns at about 0.75 mV of offset sigma. In 2 of 20 mismatch samples the bench stopped with "Timestep too small" at an output edge, which clocks the bench's flip-flop load, at a 1 ns maximum step. The failing sample finished at 0.5 ns, so the bench uses 0.5 ns.
+
+Centring the comparator exposed the averager's offset
+-----------------------------------------------------
+
+With the comparator centred, the front end's distortion went from -3.9 to +18.6 ns at typical with mismatch off, because the comparator's -16 mV offset had been hiding the averager follower's +11.5 to +12.4 mV offset (about +31 ns) and the detector's 2 mV/ns recharge (about +9 ns). The follower's offset comes from the pair's drains. The kit's NMOS conducts about 19 mV/V more as its drain rises in weak inversion, even at 5 um length, and the diode side sits near VDD while the output sits at VTH. The output-side device of the pair is now 1.2 times the other, which cancels the offset at typical (+0.3 mV at DC) but leaves about -6 mV at slow_cold and +20 mV at fast_hot. A ratio of 1.25 moved the acquisition offset to -19.5 mV, where the averager bench never reached its 63% step target and the phase-margin row was not measured. The detector's hold capacitor is halved to 0.75 pF, so it recharges at 4 mV/ns, above the envelope's 3.7 mV/ns decay. The larger pair (100 um2) loads the pre-average node and first slowed the averager to 12.6 us, so the pre-average capacitor is 0.38 pF and the normal tail about 50 nA (8.5 us and 1.4 us). Nominal runs of the front end with these changes give 12.6 ns of worst-case distortion at typical, -31.0 ns at slow_cold and +79.0 ns at fast_hot (``signoff sim``, one sample each, schematic), where the first cut gave -12.2, -34.3 and +39.3 ns with the comparator's offset masking the averager's. The fast_hot figure leaves no margin for decoding. Over 30 mismatch samples at typical the distortion is 11.6 ns mean and 5.3 ns sigma, -4.3 to 27.6 ns at 3 sigma against 18 ns, with one sample's worst pulse at -7.8 ns. One fix of the follower's offset at every corner was tried on the averager's OTA alone (DC, follower at 0.5 to 0.65 V, normal mode). With equal pair devices the offset is +1.2 to +4.7 mV at slow_cold, +7.0 to +10.4 mV at typical and +19.0 to +25.1 mV at fast_hot. An NMOS cascode of 40 by 0.5 um above each pair device, both gated by the output, so that the pair's drains sit equal, halved it at typical (+3.8 to +5.3 mV) but left +11.5 to +15.8 mV at fast_hot, so the pair's drains are not the only cause and the mirror's unequal drain voltages are the next suspect. It was not landed. A passive averager would remove the offset at every corner, but the specification's averager phase-margin row needs an OTA loop.
+
+Floor mirror drifted over the kit's corners
+-------------------------------------------
+
+R14 predicted the line's window to break at the supply crossings because both delays scale with VDD. The crossing runs showed a different cause: the floor mirror (0.56 by 2 um against the 4 by 2 um diode of IBIAS) gave about 1.0 uA at slow_cold and 1.65 uA at fast_hot where 1.4 uA was meant. From 1.08 to 1.32 V the stages' swing grows 20%, but the mirrors' current grows 9 to 14% as well, so the delay moved only 3 to 10% with the supply. At ss, 0 C and 1.32 V the line gave 906 and 2,000 ns, not 1,070 and 2,340, and at ff, 70 C and 1.08 V a maximum of 1,081 ns, not 970. In the kit's corners a narrow copy of the diode gains current at fast and hot and a long one at slow and cold, and near 1.7 by 8 um the two cancel, so the floor is now 1.7 by 8 um (1.29 to 1.44 uA at every corner) and the cap mirror 2.65 by 8 um. Three other fixes were tried and dropped. An rhigh current from VPS to track VDD widened the maximum-delay spread from 1.31 to 1.68, because rhigh's corners move with the capacitor's. A weaker restoring NMOS flattened the swing against VDD but widened its process spread, and would have changed all 38 stages. A 4 by 28 um floor overcompensated, making ff slower than ss.
+
+The delay-line bench voided its run at ss, 0 C and 1.32 V, because its VCTRL-at-0 transient ended at 3.4 us and the falling edge at tap 36 of a delay near 2 us was never reached. It now runs to 4.2 us, so a delay at the limit is measured rather than voided.
+
+Low-pass schematic and drawing disagreed
+----------------------------------------
+
+The drawn low-pass first gave 31.1 dB of rejection against 29.3 dB on the schematic. Its OTAs are drawn as pairs of 2 um units for common centroid, while the schematic had single 4 um devices, and from the same bias diode the two narrow units carry about 7% less tail current, which lowers the crossover from 1.25 to 1.16 MHz. The schematic now has the drawn units. On the way, two port pads on adjacent input tracks at the minimum 0.6 um pitch were 0.20 um apart against 0.21 um (M2.b), so the port pads on Metal2 are now as narrow as a track.

@@ -76,13 +76,33 @@ Findings on the first cut
    * - R10
      - The receiver transient stops with "Timestep too small" at a flip-flop edge before its end (41.9 us at typical, 8.4 us at slow_cold); at fast_hot it did not end within 110 minutes.
      - blocks every receiver row
-     - The stop was traced to the gate-to-channel tunnelling current of the kit's PSP model as ngspice runs it, and to a step that begins a flip-flop's edge unseen because the flip-flop's charges fall under ngspice's 10 fC charge floor. A truncation-error tolerance of 1, or chgtol 1e-15, removes it in the small decks, but each nearly doubles the receiver's time points after the line starts, so neither is landed until the receiver's cost falls (R11).
+     - The stop was traced to the gate-to-channel tunnelling current of the kit's PSP model as ngspice runs it, and to a step that begins a flip-flop's edge unseen because the flip-flop's charges fall under ngspice's 10 fC charge floor. Once that step's Newton solve fails, the solution holds NaN and every retry starts from it, so the step falls to 2.5e-21 s. A flip-flop with no latch (true single-phase clock) does not stop, but loses its state at fast_hot, and one with a keeper stops again. A truncation-error tolerance of 1, or chgtol 1e-15, removes it in the small decks, but each nearly doubles the receiver's time points after the line starts, so neither is landed until the receiver's cost falls (R11).
      - the one-flip-flop deck and the reduced receiver deck at four maximum steps, recorded in the design-failure notes; ``receiver`` at every corner, pending
    * - R11
      - The receiver costs too much for CI: about 600 time points a microsecond before the line starts and 1,600 after, about 4 Newton iterations a point, and 90% of the time in device evaluation.
      - erodes CI; with R10, blocks every receiver row
      - Not met. The sequencer's double count at reltol 1e-3 was traced to the simulator: the counter's first flip-flop changed state with its clock held low, while PWM had no glitch, so the tolerance stays at 1e-4. Freezing the start-up logic (R16) took 1% off the first 20 us. From the measured rates, a whole run at the landed options needs about 770,000 Newton iterations, 2.6 times the 300,000 that 40 minutes allow at 8 ms an iteration, and at trtol 1 about five times; chgtol 1e-15 removes the stop in the small decks at 12% less than trtol 1.
      - the reduced deck at reltol 1e-3 and the first 20 us of the receiver at typical, recorded in the design-failure notes; the run-time table of the README
+   * - R12
+     - The sliced PWM's duty-cycle distortion over 30 mismatch samples was -11.0 ns mean and 12.2 ns sigma, -47.5 to 25.5 ns at 3 sigma against 18 ns.
+     - blocks duty_cycle_distortion
+     - The mean was a difference of large terms. At typical with mismatch off, the rising PWM edge came 40 ns after LPF crossed VTH because of the comparator's -16 mV offset (R15), and this hid two positive terms, the averager follower's +11.5 to +12.4 mV offset (about +31 ns) and the detector's 2 mV/ns recharge (about +9 ns). The comparator is centred, the detector's hold capacitor is halved to 0.75 pF (4 mV/ns, above the envelope's 3.7 mV/ns decay), and the averager's pair is 100 um2 with a 64 um2 mirror, its output-side device 1.2 times the other to cancel the follower offset that the pair's unequal drain voltages give at typical. The ratio cancels it at typical only (about -6 mV at slow_cold, +20 mV at fast_hot), which the row, judged at typical, does not see.
+     - ``front_end`` 30-sample run at typical
+   * - R13
+     - The edge budget of the plan assumed a 1.2 mV/ns slope and 6 ns of systematic distortion.
+     - erodes the decode margin
+     - Redone with measured terms, as a table in the README, each term naming its run.
+     - README edge-budget table
+   * - R14
+     - The line's delay window was expected to break at the supply crossings, because both delays scale with VDD.
+     - blocks lock at the supply crossings
+     - The crossing runs showed that the floor mirror's drift over the kit's corners (1.0 to 1.65 uA where 1.4 uA was meant) set most of the spread, while the supply moved the delays by only 3 to 10%. The floor and cap mirrors are now 8 um long (1.7 and 2.65 um wide), where the kit's narrow-width and long-channel corner shifts cancel. The window holds at all nine corners with at least 250 ns of margin.
+     - ``make crossings``; the project rows min_delay_supply and max_delay_supply, which run ``delay_line`` at 1.08 and 1.32 V at every corner in CI
+   * - R15
+     - The comparator had no hysteresis and -13 to -18 mV of systematic offset, because its class-A output stage followed one node of the first stage.
+     - blocks the hysteresis comparator; part of R12
+     - The cross-coupled loads are 1.2 of the diode loads (4 um2 each), which gives 5.8 to 7.7 mV of hysteresis, enough for the 2.5 mV peak-to-peak carrier ripple at its input. A PMOS on each side of the first stage drives an NMOS mirror, so the output switches when the first stage flips. One output inverter replaces two, so the count stays at 13 MOS.
+     - ``comparator`` bench at every corner (trip points, hysteresis, offset, delays)
    * - R16
      - The sequencer's counter and the swallower kept switching after start-up: 8 flip-flop clock edges a bit where 5 do work.
      - erodes supply current and the receiver run
@@ -108,6 +128,40 @@ Cases of the second reading
      - A mismatch sample preset to a common VTH shows only part of its own averager offset after a few microseconds, so the distortion figure reads low.
      - Held for the plan, and fixed. Each sample first settles its own VTH with its own mismatch, 6 us in acquisition and then 18 us in normal mode, and every phase starts from that state. A phase whose VTH moves by more than 3 mV over the measured pulses fails the sample. A first pre-run in acquisition alone left 4.4 to 4.9 mV of drift, which this check caught.
      - ``front_end`` (kilar.measure front_end); all 30 samples of the CI run passed the drift check
+
+Cases of the second reading of the first cut
+--------------------------------------------
+
+These come from the second reading of the first cut in the plan review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - case
+     - failing case
+     - disposition
+     - test or run
+   * - 1
+     - The crossing runs named only three blocks at 1.08 V, so the supply crossings of R14 and the buffer, pump, detector and comparator were never run there.
+     - ``make crossings`` runs every block's shortest bench and one front-end sample at ss, 0 C, 1.32 V and ff, 70 C, 1.08 V with their own and with crossed passives, and the locked corners with crossed passives, from a configuration outside ``signoff/``. The receiver's start-up at the crossings is not run yet.
+     - ``make crossings``; figures in the README
+   * - 2
+     - Once the low-pass is drawn, its bench simulates the extracted netlist, so the biquad-capacitor patch of the schematic changes nothing simulated.
+     - The patch changes the schematic and the layout script alike (the second C1 unit joined to the output), with ``build = "make layout"``.
+     - the fault run of ``signoff/kilar.toml`` (lowpass_phase_margin)
+   * - 3
+     - A fault in a block that the model characterises moves both terms of model_agreement, and model_errors_15pct is a stretch row, so neither model row can catch the model fault.
+     - Not built yet, with the model. The fault will sit in a schematic block that the model reads and be caught by a short block row.
+     - pending row ``fault_circuit_model``
+   * - 4
+     - receiver_fast had no cap and the receiver ran 95 us, while lock at bit 40, 60 checked bits and one bit of latency need about 103 us.
+     - The receiver runs 103 us and both receiver benches have a cap (85 and 80 minutes). The 40 minutes a corner are not met (R11).
+     - the run-time table of the README
+   * - 5
+     - A missing dummy cannot be caught, and a patched layout script is not rebuilt without a build key.
+     - The layout fault is a swapped net: the first OTA of the drawn low-pass has its two inputs swapped, in the analog configuration with ``build = "make layout"`` and ``fails = "lvs"``. The comparator is not drawn yet.
+     - the fault run of ``signoff/front_end.toml``
 
 Departures from the plan
 ------------------------

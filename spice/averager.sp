@@ -3,7 +3,7 @@
 
 * Pre-average the filtered envelope
 XRA IN AVG VSS rhigh w=0.5u l=237u    $ 645 kOhm
-XCA AVG VSS cap_cmim w=25.8u l=25.8u  $ 1 pF, pre-average pole at 0.65 us
+XCA AVG VSS cap_cmim w=16u l=16u      $ 0.38 pF, the pair gate adds about as much again
 
 * Follow onto the threshold capacitor
 XOTA AVG VTH VTH ACQ VBN VDD VSS ota5t_acquire

@@ -47,12 +47,16 @@ XS35 T34 T35 VNS VPS VDD VSS delay_stage
 XS36 T35 T36 VNS VPS VDD VSS delay_stage
 
 * floor current
-XMF VPS VBN VSS VSS sg13_lv_nmos w=0.56u l=2u ng=1 as=0.19p ad=0.19p ps=1.8u pd=1.8u       $ floor, 1.4 uA
+* Size both mirrors of IBIAS at 8 um length. Against the 4u x 2u bias diode the kit's
+* corners make a narrow copy gain at fast and hot and a long one at slow and cold, and
+* near 1.7u x 8u the two cancel. A 0.56u x 2u floor gave 1.0 uA at slow_cold and
+* 1.65 uA at fast_hot, which spread the maximum delay past the window at the crossings.
+XMF VPS VBN VSS VSS sg13_lv_nmos w=1.7u l=8u ng=1 as=0.578p ad=0.578p ps=4.08u pd=4.08u   $ floor, about 1.4 uA at every corner
 
 * control current, degenerated and capped
 XMV VPS VCTRL VSRC VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u     $ V-to-I
 XRV VSRC VCAP VSS rhigh w=0.5u l=55u                                                       $ 150 kOhm, so the cap is reached only near VDD
-XMC VCAP VBN VSS VSS sg13_lv_nmos w=0.84u l=2u ng=1 as=0.286p ad=0.286p ps=2.36u pd=2.36u  $ cap at 2.1 uA, a mirror of IBIAS
+XMC VCAP VBN VSS VSS sg13_lv_nmos w=2.65u l=8u ng=1 as=0.901p ad=0.901p ps=5.98u pd=5.98u  $ cap at 2.1 uA, same length as the floor
 
 * starving gate voltages
 XMPD VPS VPS VDD VDD sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       $ diode of the starving current

@@ -9,7 +9,7 @@ XRB GATE VBIN VSS rhigh w=0.5u l=100u                                           
 * The follower sits in its own well, so the hold node sees no body effect.
 XMF VSS GATE HOLD HOLD sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   $ follower, short for speed on the falling carrier peak
 XMS HOLD VBP VDD VDD sg13_lv_pmos w=4.8u l=2u ng=1 as=1.632p ad=1.632p ps=10.28u pd=10.28u  $ 3 uA pull-up
-XCH HOLD VSS cap_cmim w=31.6u l=31.6u                                                       $ 1.5 pF hold, 2 mV/ns recharge
+XCH HOLD VSS cap_cmim w=22.3u l=22.3u                                                       $ 0.75 pF hold, 4 mV/ns recharge, above the envelope's 3.7 mV/ns decay
 
 * Smooth the sawtooth
 XRP HOLD ENV VSS rhigh w=0.5u l=34u                                                         $ 92 kOhm with CP, pole near 4 MHz

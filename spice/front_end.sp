@@ -5,7 +5,7 @@
 XDET RFIN ENV VBIN VBP VDD VSS envelope_detector
 
 * Remove the carrier
-XLPF ENV LPF VBN VDD VSS lowpass
+XLPF ENV LPF LPF LPF VBN VDD VSS lowpass
 
 * Average for the threshold
 XAVG LPF VTH ACQ VBN VDD VSS averager

@@ -2,15 +2,19 @@
 .subckt ota5t_acquire INP INN OUT ACQ VBN VDD VSS
 
 * Input pair
-XM1 MIR INP TAIL VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u      $ 20 um2 pair for offset
-XM2 OUT INN TAIL VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u      $ 20 um2 pair for offset
+* The kit's NMOS conducts about 19 mV/V more in weak inversion as its drain rises, and the
+* diode side sits near VDD while the output sits at VTH, so M2 is 20% wider to cancel the
+* follower offset that this gives at typical (10 mV with equal devices). A larger ratio moves
+* the acquisition offset past -18 mV.
+XM1 MIR INP TAIL VSS sg13_lv_nmos w=20u l=5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u      $ 100 um2 for offset
+XM2 OUT INN TAIL VSS sg13_lv_nmos w=24u l=5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u    $ 1.2 of M1 for the drain offset
 
 * Mirror load
-XM3 MIR MIR VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ mirror sources the 10 uA acquisition current
-XM4 OUT MIR VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ mirror sources the 10 uA acquisition current
+XM3 MIR MIR VDD VDD sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u      $ 64 um2 for offset, sources the 10 uA acquisition current
+XM4 OUT MIR VDD VDD sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u      $ 64 um2 for offset, sources the 10 uA acquisition current
 
 * Normal tail
-XM5 TAIL VBN VSS VSS sg13_lv_nmos w=0.3u l=45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ about 30 nA, tau near 7 us on 10 pF
+XM5 TAIL VBN VSS VSS sg13_lv_nmos w=0.5u l=45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ about 50 nA, tau near 8 us on 10 pF and the larger pair
 
 * Acquisition tail
 XM7 TAIL ACQ FAST VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ acquisition switch, above the source so FAST never floats

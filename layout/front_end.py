@@ -1,0 +1,272 @@
+# KILAR front-end layout
+
+import os
+import sys
+
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path.append(os.path.join(kit, "python"))
+sys.path.append(os.path.join(kit, "python", "pycell4klayout-api", "source", "python"))
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
+
+OUT_DIR = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+PIN_LAYERS = {"Metal2": (10, 2), "Metal3": (30, 2)}
+TEXT_LAYERS = {"Metal2": (10, 25), "Metal3": (30, 25)}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = ["Via1", "Via2", "Via3", "Via4"]
+
+# Rows and tracks, in um
+TRACK_WIDTH = 0.3
+STUB_WIDTH = 0.26
+COLUMN_WIDTH = 0.4
+GAP = 0.6
+NMOS_W, NMOS_L = 2.0, 2.0
+PMOS_W, PMOS_L = 2.0, 1.0
+CAP_SIDE = 48.0
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def hline(cell, name, x1, x2, y, width):
+    box(cell, name, x1, y - width / 2, x2, y + width / 2)
+
+
+def vline(cell, name, x, y1, y2, width):
+    box(cell, name, x - width / 2, y1, x + width / 2, y2)
+
+
+def via(cell, x, y, lower, upper, pads=True):
+    """Stack of 0.19 um cuts from metal `lower` up to metal `upper`, with 0.4 um pads."""
+    for level in range(METALS.index(lower), METALS.index(upper)):
+        box(cell, CUTS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        if pads:
+            for metal in (METALS[level], METALS[level + 1]):
+                box(cell, metal, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def port(cell, name, metal, x, y):
+    # Keep the pin as narrow as a track, since the input tracks lie at minimum pitch
+    pad = db.DBox(x - 0.2, y - 0.15, x + 0.2, y + 0.15)
+    cell.shapes(layer(metal)).insert(pad)
+    cell.shapes(layout.layer(*PIN_LAYERS[metal])).insert(pad)
+    text = layout.layer(*TEXT_LAYERS[metal])
+    cell.shapes(text).insert(db.DText(name, db.DTrans(x, y)))
+
+
+def place(cell, pcell, x, y):
+    cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(x, y)))
+
+
+def mos_row(cell, device, w, l, units, x0, y0, pitch):
+    """Draw a row of single-finger units with a gate pad below each.
+
+    units is a list of (gate, left, right) nets. Returns the x of each unit's
+    left strip, right strip and gate."""
+    pcell = layout.create_cell(device, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": 1})
+    columns = []
+    for index, _ in enumerate(units):
+        x = x0 + index * pitch
+        place(cell, pcell, x, y0)
+
+        # Add the gate contact below the channel
+        box(cell, "GatPoly", x + 0.34, y0 - 0.70, x + 0.34 + l, y0 - 0.18)
+        cx = x + 0.44
+        while cx + 0.16 <= x + 0.34 + l - 0.10 + 1e-6:
+            box(cell, "Cont", cx, y0 - 0.60, cx + 0.16, y0 - 0.44)
+            cx += 0.36
+        box(cell, "Metal1", x + 0.39, y0 - 0.65, x + 0.29 + l, y0 - 0.39)
+        columns.append((x + 0.15, x + 0.34 + l + 0.19, x + 0.34 + l / 2))
+    return columns
+
+
+def stubs(cell, units, columns, y0, w, tracks, rail_y):
+    """Run each strip up to its track (with a via) or up to the rail."""
+    for (gate, left, right), (x_left, x_right, _) in zip(units, columns):
+        for net, x in ((left, x_left), (right, x_right)):
+            if net in tracks:
+                vline(cell, "Metal1", x, y0 + w / 2, tracks[net] + 0.15, STUB_WIDTH)
+                via(cell, x, tracks[net], "Metal1", "Metal2", pads=False)
+            else:
+                vline(cell, "Metal1", x, y0 + w / 2, rail_y, STUB_WIDTH)
+
+
+def tracks_span(cell, units, columns, tracks, ends):
+    """Draw each M2 track from its first strip to its end column."""
+    for net, y in tracks.items():
+        xs = [x for (g, left, right), (xl, xr, _) in zip(units, columns)
+              for n, x in ((left, xl), (right, xr)) if n == net]
+        x_end = ends.get(net, max(xs))
+        hline(cell, "Metal2", min(xs) - 0.15, max(max(xs), x_end) + 0.2, y, TRACK_WIDTH)
+        if net in ends:
+            via(cell, x_end, y, "Metal2", "Metal3")
+
+
+def ota(cell, x0, y_nmos, y_pmos, inp, inn):
+    """Draw one ota5t and return its M3 column x and the gate track ends."""
+
+    # Place the pair, tail and dummies common-centroid
+    nmos_units = [("VSS", "VSS", "VSS"), ("VBN", "VSS", "TAIL"), (inp, "TAIL", "MIR"),
+                  (inn, "TAIL", "OUT"), (inn, "OUT", "TAIL"), (inp, "MIR", "TAIL"),
+                  ("VBN", "TAIL", "VSS"), ("VSS", "VSS", "VSS")]
+    nmos_pitch = 2 * 0.34 + NMOS_L + GAP
+    nmos_cols = mos_row(cell, "nmos", NMOS_W, NMOS_L, nmos_units, x0, y_nmos, nmos_pitch)
+    row_right = x0 + (len(nmos_units) - 1) * nmos_pitch + 2 * 0.34 + NMOS_L
+    mirror_x = row_right + 1.0
+    out_x = row_right + 2.0
+
+    # Place the mirror and dummies common-centroid over the pair
+    pmos_units = [("VDD", "VDD", "VDD"), ("MIR", "VDD", "MIR"), ("MIR", "VDD", "OUT"),
+                  ("MIR", "OUT", "VDD"), ("MIR", "MIR", "VDD"), ("VDD", "VDD", "VDD")]
+    pmos_pitch = 2 * 0.34 + PMOS_L + GAP
+    pmos_width = (len(pmos_units) - 1) * pmos_pitch + 2 * 0.34 + PMOS_L
+    pmos_x0 = (x0 + row_right) / 2 - pmos_width / 2
+    pmos_cols = mos_row(cell, "pmos", PMOS_W, PMOS_L, pmos_units, pmos_x0, y_pmos, pmos_pitch)
+    box(cell, "pSD", pmos_x0 - 0.18, y_pmos - 0.30, pmos_x0 + pmos_width + 0.18, y_pmos + PMOS_W + 0.30)
+
+    # Wire the NMOS drains and sources
+    nmos_tracks = {"TAIL": y_nmos + 2.6, "MIR": y_nmos + 3.2, "OUT": y_nmos + 3.8}
+    stubs(cell, nmos_units, nmos_cols, y_nmos, NMOS_W, nmos_tracks, y_nmos + 4.6)
+    tracks_span(cell, nmos_units, nmos_cols, nmos_tracks, {"MIR": mirror_x, "OUT": out_x})
+
+    # Wire the PMOS drains and sources
+    pmos_tracks = {"MIR": y_pmos + 2.6, "OUT": y_pmos + 3.2}
+    stubs(cell, pmos_units, pmos_cols, y_pmos, PMOS_W, pmos_tracks, y_pmos + 4.2)
+    tracks_span(cell, pmos_units, pmos_cols, pmos_tracks, {"MIR": mirror_x, "OUT": out_x})
+
+    # Tie the NMOS gates to their tracks, the dummies to the rail
+    gate_tracks = {"VBN": y_nmos - 1.2, inp: y_nmos - 1.8, inn: y_nmos - 2.4}
+    gate_ends = {}
+    for (gate, _, _), (_, _, x) in zip(nmos_units, nmos_cols):
+        if gate == "VSS":
+            vline(cell, "Metal1", x, y_nmos - 0.5, y_nmos - 3.0, STUB_WIDTH)
+        else:
+            vline(cell, "Metal1", x, y_nmos - 0.5, gate_tracks[gate] - 0.15, STUB_WIDTH)
+            via(cell, x, gate_tracks[gate], "Metal1", "Metal2", pads=False)
+            low, high = gate_ends.get(gate, (x, x))
+            gate_ends[gate] = (min(low, x), max(high, x))
+
+    # Tie the PMOS gates to the mirror node, the dummies to the rail
+    mirror_gates = [x for (gate, _, _), (_, _, x) in zip(pmos_units, pmos_cols) if gate == "MIR"]
+    hline(cell, "Metal1", mirror_gates[0] - 0.2, mirror_gates[-1] + 0.2, y_pmos - 0.52, 0.26)
+    via(cell, mirror_gates[-1], y_pmos - 0.52, "Metal1", "Metal2", pads=False)
+    hline(cell, "Metal2", mirror_gates[-1] - 0.15, mirror_x + 0.2, y_pmos - 0.52, TRACK_WIDTH)
+    via(cell, mirror_x, y_pmos - 0.52, "Metal2", "Metal3")
+    for (gate, _, _), (_, _, x) in zip(pmos_units, pmos_cols):
+        if gate == "VDD":
+            vline(cell, "Metal1", x, y_pmos - 0.5, y_pmos - 1.2, STUB_WIDTH)
+
+    # Join the mirror node between the rows
+    vline(cell, "Metal3", mirror_x, y_nmos + 3.0, y_pmos + 2.8, COLUMN_WIDTH)
+    return out_x, gate_tracks, gate_ends
+
+
+def cap_tab(cell, x, y_cap, y_tab):
+    """Bring a MIM top plate down to Metal4 beside the bottom plate."""
+    box(cell, "TopMetal1", x - 1.0, y_cap + 4.0, x + 1.0, y_tab - 0.7)
+    box(cell, "TopVia1", x - 0.21, y_tab - 0.21, x + 0.21, y_tab + 0.21)
+    box(cell, "Metal5", x - 0.6, y_tab - 0.6, x + 0.6, y_tab + 0.6)
+    via(cell, x, y_tab, "Metal4", "Metal5")
+
+
+def lowpass():
+    cell = layout.create_cell("lowpass")
+    y_nmos, y_pmos = 3.6, 11.5
+
+    # Draw the two OTAs side by side
+    mid_x, gates1, ends1 = ota(cell, 0.0, y_nmos, y_pmos, "IN", "BACK1")
+    out_x, gates2, ends2 = ota(cell, 29.0, y_nmos, y_pmos, "MID", "BACK2")
+    x_left, x_vss, x_vdd = -3.5, -2.5, -1.5
+    x_right = out_x + 1.5
+
+    # Draw the substrate and well ties across both OTAs
+    strip = x_right - 0.5 - (x_left + 0.5)
+    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{strip:.2f}u", "l": "0.8u"})
+    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{strip:.2f}u", "l": "1u"})
+    rails = {"VSS": [y_nmos - 3.6, y_nmos + 4.3], "VDD": [y_pmos - 2.0, y_pmos + 3.7]}
+    for y in rails["VSS"]:
+        place(cell, ptap, x_left + 0.5, y)
+    for y in rails["VDD"]:
+        place(cell, ntap, x_left + 0.5, y)
+    box(cell, "NWell", x_left + 0.2, y_pmos - 2.3, x_right - 0.2, y_pmos + 5.0)
+
+    # Join the rails on the left
+    for y in rails["VSS"]:
+        via(cell, x_vss, y + 0.4, "Metal1", "Metal3")
+    for y in rails["VDD"]:
+        via(cell, x_vdd, y + 0.5, "Metal1", "Metal3")
+    vline(cell, "Metal3", x_vdd, rails["VDD"][0] + 0.3, rails["VDD"][1] + 0.7, COLUMN_WIDTH)
+
+    # Run the gate tracks
+    # VBN is one track under both OTAs, and the second OTA's input runs left to the first output.
+    y_vbn = gates1["VBN"]
+    hline(cell, "Metal2", x_left, ends2["VBN"][1] + 0.15, y_vbn, TRACK_WIDTH)
+    for net in ("IN", "BACK1"):
+        hline(cell, "Metal2", x_left, ends1[net][1] + 0.15, gates1[net], TRACK_WIDTH)
+    hline(cell, "Metal2", mid_x - 0.2, ends2["MID"][1] + 0.15, gates2["MID"], TRACK_WIDTH)
+    via(cell, mid_x, gates2["MID"], "Metal2", "Metal3")
+    hline(cell, "Metal2", ends2["BACK2"][0] - 0.15, x_right, gates2["BACK2"], TRACK_WIDTH)
+
+    # Place the capacitors above, C1 as two units beside C2
+    y_cap = 24.0
+    x_caps = [-2.0, -2.0 + CAP_SIDE + 2.0, -2.0 + 2 * (CAP_SIDE + 2.0)]
+    cmim = layout.create_cell("cmim", "SG13_dev", {"w": f"{CAP_SIDE}u", "l": f"{CAP_SIDE}u"})
+    for x in x_caps:
+        place(cell, cmim, x, y_cap)
+    box(cell, "Metal5", x_caps[0] - 0.6, y_cap - 0.6, x_caps[-1] + CAP_SIDE + 0.6, y_cap + CAP_SIDE + 0.6)
+
+    # Tie the bottom plates to VSS
+    vline(cell, "Metal3", x_vss, rails["VSS"][0] + 0.2, y_cap - 1.5, COLUMN_WIDTH)
+    via(cell, x_vss, y_cap - 1.5, "Metal3", "Metal5")
+    box(cell, "Metal5", x_vss - 0.3, y_cap - 1.8, x_vss + 0.3, y_cap)
+
+    # Join the C1 top plates to the first output
+    y_mid_bus, y_out_bus = y_cap - 3.2, y_cap - 5.5
+    tab_c1b, tab_c2 = x_caps[1] + 22.0, x_caps[2] + 12.0
+    cap_tab(cell, mid_x, y_cap, y_mid_bus)
+    cap_tab(cell, tab_c1b, y_cap, y_mid_bus)
+    hline(cell, "Metal4", mid_x - 0.2, tab_c1b + 0.2, y_mid_bus, 0.6)
+    vline(cell, "Metal3", mid_x, gates2["MID"] - 0.2, y_mid_bus + 0.2, COLUMN_WIDTH)
+    via(cell, mid_x, y_mid_bus, "Metal3", "Metal4")
+
+    # Join the C2 top plate to the output
+    cap_tab(cell, tab_c2, y_cap, y_out_bus)
+    hline(cell, "Metal4", out_x - 0.2, tab_c2 + 0.2, y_out_bus, 0.6)
+    vline(cell, "Metal3", out_x, y_nmos + 3.6, y_out_bus + 0.2, COLUMN_WIDTH)
+    via(cell, out_x, y_out_bus, "Metal3", "Metal4")
+
+    # Label the ports
+    port(cell, "IN", "Metal2", x_left + 0.2, gates1["IN"])
+    port(cell, "BACK1", "Metal2", x_left + 0.2, gates1["BACK1"])
+    port(cell, "VBN", "Metal2", x_left + 0.2, y_vbn)
+    port(cell, "BACK2", "Metal2", x_right - 0.2, gates2["BACK2"])
+    port(cell, "OUT", "Metal3", out_x, y_nmos + 8.0)
+    port(cell, "VSS", "Metal3", x_vss, rails["VSS"][0] + 0.4)
+    port(cell, "VDD", "Metal3", x_vdd, rails["VDD"][0] + 0.5)
+    return cell
+
+
+# Build and write the cells
+os.makedirs(OUT_DIR, exist_ok=True)
+print("drawing lowpass")
+top = lowpass()
+path = os.path.join(OUT_DIR, "lowpass.gds")
+top.write(path)
+bounds = top.dbbox()
+print(f"wrote {path}, {bounds.width():.1f} x {bounds.height():.1f} um")

@@ -28,39 +28,84 @@ The test-mode pins TM, LOCK and ERRCNT[7:0] belong to the test checker, which is
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads, in the CI run of commit 263baa1 (`signoff run signoff/kilar.toml`, from a clean clone), unless a row says otherwise. The clean-clone run of `.ci/run` on commit 360e733, with the same circuits, gave the same block figures. No block is drawn yet, so no figure comes from an extracted layout, and no Python model exists yet.
+The figures below come from `signoff sim` runs of the circuits of this commit, with the schematic netlists and their estimated wire loads, except the low-pass, which is drawn and simulated from its extracted layout. The receiver figures come from the CI run of commit 6716af0, because the receiver run still stops. No Python model exists yet.
 
 | row | limit | typical | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
-| decode_typical, decode: bit errors in 60 bits after lock | 0 | not measured, run stops at 41.9 us | not measured, run stops at 8.4 us | not measured, run of 103 us not ended after 110 min (commit 360e733) | pending |
-| lock_time: lock from power-up | at most 40 bits | bit 25 (partial run, below) | not measured | not measured | pending |
+| decode_typical, decode: bit errors in 60 bits after lock | 0 | not measured, run stops at 45.8 us | not measured, run stops at 8.4 us | not measured, run stops at 22.4 us | pending |
+| lock_time: lock from power-up | at most 40 bits | bit 25 (partial run of commit 263baa1) | not measured | not measured | pending |
 | no_harmonic_lock, phase_error, bits_checked, supply_current | 0.9 to 1.1 periods, 5 ns, 60, 200 uA | not measured | not measured | not measured | pending |
-| min_delay: line delay, loop capacitor full | at most 1000 ns | 679 ns | 879 ns | 558 ns | met |
-| max_delay: line delay, loop capacitor empty | at most 2000 ns | 1473 ns | 1913 ns | 1186 ns | met |
-| duty_cycle_distortion: mean and 3 sigma of 30 mismatch samples | within 18 ns | -11.0 ns mean, 12.2 ns sigma (-47.5 to 25.5 ns) | | | pending |
-| filter_rejection at 10 MHz | at least 20 dB | 29.3 dB | 29.8 dB | 28.6 dB | met on the schematic |
-| lowpass_phase_margin | at least 60 deg | 68.9 deg | 68.9 deg | 69.0 deg | met |
-| averager_phase_margin | at least 60 deg | 89.8 deg | 89.9 deg | 89.7 deg | met |
+| min_delay: line delay, loop capacitor full | at most 1000 ns | 631 ns | 733 ns | 608 ns | met |
+| max_delay: line delay, loop capacitor empty | at most 2000 ns | 1459 ns | 1509 ns | 1386 ns | met |
+| min_delay_supply, max_delay_supply: the same at 1.08 and 1.32 V (project rows) | at most 1000 ns; 1000 to 2000 ns | | 700 and 1611 ns at 1.32 V | 549 and 1250 ns at 1.08 V | met |
+| duty_cycle_distortion: mean and 3 sigma of 30 mismatch samples | within 18 ns | 11.6 ns mean, 5.3 ns sigma (-4.3 to 27.6 ns) | | | pending |
+| filter_rejection at 10 MHz, extracted | at least 20 dB | 31.2 dB | 32.1 dB | 29.9 dB | met |
+| lowpass_phase_margin, extracted | at least 60 deg | 68.7 deg | 68.7 deg | 68.8 deg | met |
+| averager_phase_margin | at least 60 deg | 82.2 deg | | | met at typical |
 | buffer_phase_margin | at least 60 deg | 90.8 deg | 88.0 deg | 91.7 deg | met |
-| decode_fast_rate (stretch): bit errors at 1.25 Mb/s | 0 | not measured, run stops at 35.8 us (commit 360e733) | | | stretch |
+| decode_fast_rate (stretch): bit errors at 1.25 Mb/s | 0 | 0 in 40 bits (CI run of commit 6716af0) | | | stretch |
 | model_agreement, model_errors_15pct | | | | | not built |
 | test_mode rows, flow rows | | | | | not built |
 
-Block figures that no row holds, from the same run:
+The slow_cold and fast_hot figures of the extracted low-pass come from the runs of its first drawing, and the buffer's from the CI run of commit 263baa1, since its circuit is unchanged. The averager was not run at slow_cold and fast_hot before this commit. CI runs every row at every corner.
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| loop gain at lock (4 uA pump, 10 pF) | 0.53 | 0.37 | 0.57 |
-| VCTRL at lock | 0.38 V | 0.69 V | 0.16 V |
-| line jitter at tap 20, 6 sigma, estimated from .noise | 1.02 ns | 1.03 ns | 1.02 ns |
-| averager tau, normal and acquisition | 6.9 us, 0.99 us | 10.8 us, 1.9 us | 1.7 us, 0.51 us |
-| averager wander after a 40% one | 1.41 mV | 1.38 mV | 1.63 mV |
-| front-end jitter, 6 sigma, estimated from .noise | 1.14 ns | | |
+| comparator trip points, rising and falling | 563.4 and 556.7 mV | 562.9 and 557.1 mV | 563.9 and 556.2 mV |
+| comparator hysteresis | 6.8 mV | 5.8 mV | 7.7 mV |
+| comparator systematic offset | -0.03 mV | -0.04 mV | -0.02 mV |
+| comparator delay from the input balance at 0.75 mV/ns, rising and falling output | 46.0 and 48.0 ns | 44.2 and 45.8 ns | 47.1 and 49.6 ns |
+| front-end worst distortion, no mismatch | 12.6 ns | -31.0 ns | 79.0 ns |
+| loop gain at lock (4 uA pump, 10 pF) | 0.56 | 0.44 | 0.66 |
+| VCTRL at lock | 0.37 V | 0.54 V | 0.24 V |
+| averager tau, normal and acquisition | 8.5 us, 1.4 us | | |
+| averager wander after a 40% one | 2.03 mV | | |
+| line jitter at tap 20, 6 sigma, estimated from .noise | 1.02 ns (commit 263baa1) | 1.03 ns | 1.02 ns |
+| front-end jitter, 6 sigma, estimated from .noise | 1.19 ns | | |
 
-A partial receiver run at typical (`signoff sim signoff/kilar.toml receiver --corner typical` on the circuits of commit 263baa1 with a 103 us stop, schematic; the run stopped at 41.9 us) locked at bit 25 from the start of the supply ramp, decoded the 15 bits after lock without error, and drew 78.7 uA after lock.
+The comparator's hysteresis comes from cross-coupled loads at 1.2 of the diode loads, chosen to clear the 2.5 mV peak-to-peak carrier ripple left at its input while keeping the edge shift from unequal slopes under 1 ns. The front end's distortion is now set by the averager, whose follower offset is cancelled at typical by the pair's 1.2 width ratio but not at the other corners (about -6 mV at slow_cold and +20 mV at fast_hot). At fast_hot this leaves no decode margin, and the fix is open (pending row `averager_offset_corners`).
 
-The receiver run stops with "Timestep too small" at a flip-flop edge at all three corners (45.8 us at typical, 8.4 us at slow_cold and 22.4 us at fast_hot in the CI run of commit 6716af0). The stop was traced to the gate-to-channel tunnelling current of the kit's PSP model as ngspice runs it, and to flip-flop charges under ngspice's 10 fC charge floor; the runs that show it are in the design-failure notes. A truncation-error tolerance of 1, or chgtol 1e-15, removes the stop in the reduced runs, but either nearly doubles the receiver's time points once the line runs, and a whole run would then take two hours or more a corner. The receiver rows therefore stay pending until the receiver's cost falls.
+The receiver run stops with "Timestep too small" at a flip-flop edge at all three corners. At the stop, the Newton solution holds NaN, and ngspice starts every retry from it, so the step falls to 2.5e-21 s. The stop needs a long step into a flip-flop's regeneration. chgtol 1e-15 or a truncation-error tolerance of 1 removes it in the small decks but costs 1.6 to 2 times the landed Newton iterations, and a flip-flop with no latch, which does not stop, loses its state at fast_hot. The runs are in the design-failure notes. The receiver rows therefore stay pending.
 
+### Edge budget
+
+Every PWM edge lies 44 ns from the nearer sampling instant. The terms below use the measured slope of 0.70 mV/ns at the comparator input (front-end bench, typical).
+
+| term | plan | measured or carried | source |
+|---|---|---|---|
+| front-end distortion, mean plus 3 sigma | 18 ns (12 ns target) | 27.6 ns | 30-sample `front_end` run, typical, schematic |
+| DLL static phase error at tap 20 | 3 ns | 0.1 ns (20/36 of -0.17 ns) | whole receiver at 0.5 ns maximum step, typical (plan review, R10 in detail) |
+| tap placement, stage mismatch and systematic | 6 ns | 0.7 ns systematic, mismatch not measured | taps at 444.3 and 556.3 ns in the abstol 1e-10 run (plan review, R10) |
+| threshold wander, 2.03 mV after a one at 0.70 mV/ns | 5 ns | 2.9 ns | `averager` bench, typical |
+| VTH residue at the first checked bit | 1 ns | not measured, plan figure kept | |
+| jitter of front end and line, 6 sigma | 4 ns | 2.2 ns (1.19 plus 1.02) | .noise estimates of the `front_end` and `delay_line` benches |
+| sampler aperture | 1 ns | not measured, plan figure kept | |
+| total against 44 ns | 38 ns | 40.8 ns with the stage mismatch at its plan figure | |
+
+The budget closes with 3.2 ns to spare only if the stage mismatch stays within its plan figure, and it is dominated by the front end's spread, so the averager's offset is the first term to reduce.
+
+### Layout
+
+The low-pass is drawn by `layout/front_end.py` with the kit's PCells (`make layout` writes `build/gds/lowpass.gds`, which is not committed). Each OTA has one NMOS row (dummy, tail, A, B, B, A, tail, dummy) and one PMOS mirror row (dummy, A, B, B, A, dummy), both common-centroid, and the three 48 by 48 um cap_cmim units sit above them, C1 being two units of C2. The cell is 150.1 by 72.6 um (10,902 um2), set by the capacitors, and its extracted wiring adds 112 fF. `signoff/front_end.toml`, a configuration of kind analog, runs DRC (0 errors), LVS (match), extraction and the low-pass rejection row on it, and `signoff/kilar.toml` simulates the low-pass from the same layout. The envelope detector, averager and comparator are not drawn yet.
+
+![Layout of the low-pass](doc/lowpass_layout.png)
+
+The plot is generated: `python3 layout/plot_layout.py` writes it from the GDS of `make layout`.
+
+### Supply crossings
+
+`make crossings` runs the delay line, buffer, low-pass, averager and comparator benches and one front-end sample at the crossings of the specification's ranges, from `crossings/kilar.toml`, which CI does not run. The line's delays (ns, `signoff sim` of the line of this commit, schematic):
+
+| corner | process, temperature, supply, passives | minimum delay | maximum delay |
+|---|---|---|---|
+| slow_cold_high | ss, 0 C, 1.32 V, wcs | 700 | 1611 |
+| slow_cold_high_crossed | ss, 0 C, 1.32 V, bcs | 581 | 1371 |
+| fast_hot_low | ff, 70 C, 1.08 V, bcs | 549 | 1250 |
+| fast_hot_low_crossed | ff, 70 C, 1.08 V, wcs | 656 | 1465 |
+| slow_cold_crossed | ss, 0 C, 1.08 V, bcs | 553 | 1281 |
+| fast_hot_crossed | ff, 70 C, 1.32 V, wcs | 720 | 1621 |
+
+The window (minimum below 1,000 ns, maximum between 1,000 and 2,000 ns) holds at every crossing, with at least 250 ns of margin. The buffer's phase margin is 87.6 to 92.0 deg at all nine corners, and the low-pass and averager rows hold at every crossing. The front-end figures at the crossings were taken before the comparator and averager changes of this commit and must be run again, and the receiver's start-up at the crossings is not run yet.
 
 ## Using it
 
@@ -69,7 +114,9 @@ You need `ngspice` (45), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with nump
 | command | what it does |
 |---|---|
 | `make sim` | runs the receiver bench at typical and prints the decoded bits against the sent ones |
-| `make test` | runs the measurement tests with pytest, then `signoff run signoff/kilar.toml` over every bench and corner; this is the test command of CI |
+| `make test` | runs the measurement tests with pytest, draws the layout, then runs `signoff run signoff/kilar.toml` over every bench and corner and `signoff run signoff/front_end.toml` on the drawn core; this is the test command of CI |
+| `make layout` | draws the front-end core into `build/gds/` with `layout/front_end.py` |
+| `make crossings` | runs every block's shortest bench at the supply crossings into `build/crossings/` (outside CI; `make -k -j2 crossings` runs two at a time) |
 | `make corners` | runs every bench at every corner, with the mismatch run of the front end |
 | `make stimuli` | writes the stimuli in `tests/cases/` again from `kilar/stimulus.py` |
 
@@ -84,11 +131,27 @@ You need `ngspice` (45), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with nump
 | `kilar/` | the stimulus generator and the timing measurements, which run as the benches' post scripts |
 | `tests/` | pytest cases of the measurements, generated stimuli in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the copy of the locked limits, the project's configuration and the pending list |
-| `doc/` | the design review and the notes on design failures |
+| `layout/` | the klayout.db script that draws the front-end core |
+| `crossings/` | the configuration of the supply crossings, which CI does not run |
+| `doc/` | the design review, the notes on design failures and the layout plot |
 
 ## Run times
 
 Times are wall-clock on the 8-core machine of this project, with other runs sharing it, so they are upper bounds.
+
+The parts of `.ci/run`, from the CI log of commit 6716af0 unless a row names another run:
+
+| part | time |
+|---|---|
+| package installs and the stimulus check | 11 s |
+| pytest | 2.6 s |
+| `make layout` | under 1 s (this commit, alone) |
+| spec check of `signoff/kilar.toml`: every bench at every corner, run eight at a time | 5,591 s, set by receiver_fast, which starts after the 30 front-end samples |
+| fault run of `signoff/kilar.toml` | 3 s |
+| lock check | 0 s |
+| `signoff run signoff/front_end.toml`: DRC, LVS, extraction, the low-pass row and its fault | 8.5 s (this commit, alone) |
+
+In the spec check, the receiver is capped at 80 minutes a corner and receiver_fast at 65 minutes, so that the whole run stays within 100 minutes. Neither bench reaches its end within the plan's 40 minutes a corner (pending row `receiver_cost`). The delay line now also runs at 1.08 and 1.32 V at every corner for the supply rows, six more runs of 3 to 4 minutes, and the comparator bench takes under a minute a corner.
 
 | bench | one corner |
 |---|---|
@@ -123,6 +186,10 @@ From the rates above, a whole 103 us receiver run at the landed options takes ab
 The sequencer counts falling PWM edges. ACQ falls on the 4th and DLL_EN rises on the 8th, just after a falling edge, so no runt enters the line and no retiming flip-flop is needed.
 
 The sequencer stops counting once DLL_EN is high, and the swallower stops once PASS is high (R16): a NOR in place of each clock inverter holds the clock low. The two NORs add 4 MOS, so the receiver has 653 MOS against the plan's budget of 650, counted from the netlist; at about 0.6% more cost a point, this was taken over a decoder gate other than the XNOR that the specification names. Counted from the netlist, once the loop runs the flip-flops see 5 rising clock edges a bit (the detector's two, on REF and FB, and the decoder's three, on taps 16, 20 and 36) instead of 8 (also the swallower's on every REF edge, the counter's first flip-flop on every bit and its second every other bit, and the ACQ and DLL_EN flip-flops every fourth bit).
+
+The low-pass OTAs are drawn as two 2 um units a device with a dummy at each row end, and the receiver simulates the low-pass from its extracted layout, so the receiver's netlist holds 671 MOS, 18 more than the 653 counted before the drawing (10 units and 8 dummies) and 21 over the plan's 650. They change no function and cost about 3% more a time point.
+
+The averager's pair has its output-side device 1.2 times as wide as the other, so that its follower offset at typical, which comes from the pair's unequal drain voltages, is cancelled. This is a compensation at one corner, stated as an open fault in `signoff/pending` (`averager_offset_corners`).
 
 The swallower does not gate REF. It drives the data input of the phase detector's reference flip-flop, which therefore clocks in a zero on the first REF edge after DLL_EN. REF and FB clock identical flip-flops directly, so no gate delay in the feedback path needs matching, and the receiver came to 649 transistors.
 
