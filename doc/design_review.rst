@@ -86,7 +86,7 @@ Findings on the first cut
    * - R12
      - The sliced PWM's duty-cycle distortion over 30 mismatch samples was -11.0 ns mean and 12.2 ns sigma, -47.5 to 25.5 ns at 3 sigma against 18 ns.
      - blocks duty_cycle_distortion
-     - The mean was a difference of large terms. At typical with mismatch off, the rising PWM edge came 40 ns after LPF crossed VTH because of the comparator's -16 mV offset (R15), and this hid two positive terms, the averager follower's +11.5 to +12.4 mV offset (about +31 ns) and the detector's 2 mV/ns recharge (about +9 ns). The comparator is centred, the detector's hold capacitor is halved to 0.75 pF (4 mV/ns, above the envelope's 3.7 mV/ns decay), and the averager's pair is 100 um2 with a 64 um2 mirror, its output-side device 1.2 times the other to cancel the follower offset that the pair's unequal drain voltages give at typical. The ratio cancels it at typical only (about -6 mV at slow_cold, +20 mV at fast_hot), which the row, judged at typical, does not see.
+     - The mean was a difference of large terms. At typical with mismatch off, the rising PWM edge came 40 ns after LPF crossed VTH because of the comparator's -16 mV offset (R15), and this hid two positive terms, the averager follower's +11.5 to +12.4 mV offset (about +31 ns) and the detector's 2 mV/ns recharge (about +9 ns). The comparator is centred, the detector's hold capacitor is halved to 0.75 pF (4 mV/ns, above the envelope's 3.7 mV/ns decay), and the averager's pair is 100 um2 with a 64 um2 mirror. The follower's offset from its pair's unequal drain voltages (+4 to +23 mV from slow_cold to fast_hot) is not yet removed: a 1.2 pair ratio cancelled it at typical only and broke acquisition at slow_cold, and a cascode halved it at typical only. Not met.
      - ``front_end`` 30-sample run at typical
    * - R13
      - The edge budget of the plan assumed a 1.2 mV/ns slope and 6 ns of systematic distortion.

@@ -3,11 +3,11 @@
 
 * Input pair
 * The kit's NMOS conducts about 19 mV/V more in weak inversion as its drain rises, and the
-* diode side sits near VDD while the output sits at VTH, so M2 is 20% wider to cancel the
-* follower offset that this gives at typical (10 mV with equal devices). A larger ratio moves
-* the acquisition offset past -18 mV.
+* diode side sits near VDD while the output sits at VTH, so the follower has 4 to 23 mV of
+* offset over the corners. A wider M2 cancels it at typical only and moves the acquisition
+* offset to -30 mV at slow_cold, where acquisition then fails, so the pair is equal.
 XM1 MIR INP TAIL VSS sg13_lv_nmos w=20u l=5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u      $ 100 um2 for offset
-XM2 OUT INN TAIL VSS sg13_lv_nmos w=24u l=5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u    $ 1.2 of M1 for the drain offset
+XM2 OUT INN TAIL VSS sg13_lv_nmos w=20u l=5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u      $ 100 um2 for offset
 
 * Mirror load
 XM3 MIR MIR VDD VDD sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u      $ 64 um2 for offset, sources the 10 uA acquisition current

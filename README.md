@@ -38,16 +38,16 @@ The figures below come from `signoff sim` runs of the circuits of this commit, w
 | min_delay: line delay, loop capacitor full | at most 1000 ns | 631 ns | 733 ns | 608 ns | met |
 | max_delay: line delay, loop capacitor empty | at most 2000 ns | 1459 ns | 1509 ns | 1386 ns | met |
 | min_delay_supply, max_delay_supply: the same at 1.08 and 1.32 V (project rows) | at most 1000 ns; 1000 to 2000 ns | | 700 and 1611 ns at 1.32 V | 549 and 1250 ns at 1.08 V | met |
-| duty_cycle_distortion: mean and 3 sigma of 30 mismatch samples | within 18 ns | 11.6 ns mean, 5.3 ns sigma (-4.3 to 27.6 ns) | | | pending |
+| duty_cycle_distortion: mean and 3 sigma of 30 mismatch samples | within 18 ns | 11.6 ns mean, 5.3 ns sigma (-4.3 to 27.6 ns) with the averager pair ratio of commit 384dd15 | | | pending |
 | filter_rejection at 10 MHz, extracted | at least 20 dB | 31.2 dB | 32.1 dB | 29.9 dB | met |
 | lowpass_phase_margin, extracted | at least 60 deg | 68.7 deg | 68.7 deg | 68.8 deg | met |
-| averager_phase_margin | at least 60 deg | 82.2 deg | | | met at typical |
+| averager_phase_margin | at least 60 deg | 82.5 deg | 83.3 deg | 81.7 deg | met |
 | buffer_phase_margin | at least 60 deg | 90.8 deg | 88.0 deg | 91.7 deg | met |
 | decode_fast_rate (stretch): bit errors at 1.25 Mb/s | 0 | 0 in 40 bits (CI run of commit 6716af0) | | | stretch |
 | model_agreement, model_errors_15pct | | | | | not built |
 | test_mode rows, flow rows | | | | | not built |
 
-The slow_cold and fast_hot figures of the extracted low-pass come from the runs of its first drawing, and the buffer's from the CI run of commit 263baa1, since its circuit is unchanged. The averager was not run at slow_cold and fast_hot before this commit. CI runs every row at every corner.
+The slow_cold and fast_hot figures of the extracted low-pass come from the runs of its first drawing, and the buffer's from the CI run of commit 263baa1, since its circuit is unchanged. CI runs every row at every corner.
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -55,34 +55,34 @@ The slow_cold and fast_hot figures of the extracted low-pass come from the runs 
 | comparator hysteresis | 6.8 mV | 5.8 mV | 7.7 mV |
 | comparator systematic offset | -0.03 mV | -0.04 mV | -0.02 mV |
 | comparator delay from the input balance at 0.75 mV/ns, rising and falling output | 46.0 and 48.0 ns | 44.2 and 45.8 ns | 47.1 and 49.6 ns |
-| front-end worst distortion, no mismatch | 12.6 ns | -31.0 ns | 79.0 ns |
+| front-end worst distortion, no mismatch, equal averager pair | 44.7 ns | 19.6 ns | not measured: VTH moved 3.02 mV over the measured bits, above the 3 mV that the measurement allows |
 | loop gain at lock (4 uA pump, 10 pF) | 0.56 | 0.44 | 0.66 |
 | VCTRL at lock | 0.37 V | 0.54 V | 0.24 V |
-| averager tau, normal and acquisition | 8.5 us, 1.4 us | | |
-| averager wander after a 40% one | 2.03 mV | | |
+| averager tau, normal and acquisition | 5.2 us, 0.61 us | 6.9 us, 1.09 us | 1.5 us, 0.38 us |
+| averager wander after a 40% one | 1.99 mV | 2.16 mV | 2.17 mV |
 | line jitter at tap 20, 6 sigma, estimated from .noise | 1.02 ns (commit 263baa1) | 1.03 ns | 1.02 ns |
-| front-end jitter, 6 sigma, estimated from .noise | 1.19 ns | | |
+| front-end jitter, 6 sigma, estimated from .noise | 1.23 ns | | |
 
-The comparator's hysteresis comes from cross-coupled loads at 1.2 of the diode loads, chosen to clear the 2.5 mV peak-to-peak carrier ripple left at its input while keeping the edge shift from unequal slopes under 1 ns. The front end's distortion is now set by the averager, whose follower offset is cancelled at typical by the pair's 1.2 width ratio but not at the other corners (about -6 mV at slow_cold and +20 mV at fast_hot). At fast_hot this leaves no decode margin, and the fix is open (pending row `averager_offset_corners`).
+The comparator's hysteresis comes from cross-coupled loads at 1.2 of the diode loads, chosen to clear the 2.5 mV peak-to-peak carrier ripple left at its input while keeping the edge shift from unequal slopes under 1 ns. The front end's distortion is now set by the averager, whose follower has +4 to +23 mV of offset from slow_cold to fast_hot because its pair's drains sit at unequal voltages. A 1.2 width ratio in the pair cancelled it at typical but put the acquisition offset at -30 mV at slow_cold, where the averager bench then failed in the CI run of commit 384dd15, so the pair is equal again and the fix is open (pending row `averager_offset_corners`).
 
 The receiver run stops with "Timestep too small" at a flip-flop edge at all three corners. At the stop, the Newton solution holds NaN, and ngspice starts every retry from it, so the step falls to 2.5e-21 s. The stop needs a long step into a flip-flop's regeneration. chgtol 1e-15 or a truncation-error tolerance of 1 removes it in the small decks but costs 1.6 to 2 times the landed Newton iterations, and a flip-flop with no latch, which does not stop, loses its state at fast_hot. The runs are in the design-failure notes. The receiver rows therefore stay pending.
 
 ### Edge budget
 
-Every PWM edge lies 44 ns from the nearer sampling instant. The terms below use the measured slope of 0.70 mV/ns at the comparator input (front-end bench, typical).
+Every PWM edge lies 44 ns from the nearer sampling instant. The terms below use the measured slope of 0.65 mV/ns at the comparator input (front-end bench, typical).
 
 | term | plan | measured or carried | source |
 |---|---|---|---|
-| front-end distortion, mean plus 3 sigma | 18 ns (12 ns target) | 27.6 ns | 30-sample `front_end` run, typical, schematic |
+| front-end distortion, mean plus 3 sigma | 18 ns (12 ns target) | 27.6 ns | 30-sample `front_end` run of commit 384dd15 (averager pair ratio 1.2), typical, schematic |
 | DLL static phase error at tap 20 | 3 ns | 0.1 ns (20/36 of -0.17 ns) | whole receiver at 0.5 ns maximum step, typical (plan review, R10 in detail) |
 | tap placement, stage mismatch and systematic | 6 ns | 0.7 ns systematic, mismatch not measured | taps at 444.3 and 556.3 ns in the abstol 1e-10 run (plan review, R10) |
-| threshold wander, 2.03 mV after a one at 0.70 mV/ns | 5 ns | 2.9 ns | `averager` bench, typical |
+| threshold wander, 1.99 mV after a one at 0.65 mV/ns | 5 ns | 3.1 ns | `averager` bench, typical |
 | VTH residue at the first checked bit | 1 ns | not measured, plan figure kept | |
-| jitter of front end and line, 6 sigma | 4 ns | 2.2 ns (1.19 plus 1.02) | .noise estimates of the `front_end` and `delay_line` benches |
+| jitter of front end and line, 6 sigma | 4 ns | 2.3 ns (1.23 plus 1.02) | .noise estimates of the `front_end` and `delay_line` benches |
 | sampler aperture | 1 ns | not measured, plan figure kept | |
-| total against 44 ns | 38 ns | 40.8 ns with the stage mismatch at its plan figure | |
+| total against 44 ns | 38 ns | 41.1 ns with the stage mismatch at its plan figure | |
 
-The budget closes with 3.2 ns to spare only if the stage mismatch stays within its plan figure, and it is dominated by the front end's spread, so the averager's offset is the first term to reduce.
+With the averager pair ratio of commit 384dd15 the budget closed with about 3 ns to spare, if the stage mismatch stays within its plan figure. With the equal pair of this commit the nominal distortion at typical is 44.7 ns by itself, so the budget does not close until the averager's offset is removed, which is the first open term.
 
 ### Layout
 
@@ -176,6 +176,8 @@ In the spec check, the receiver is capped at 80 minutes a corner and receiver_fa
 
 Before the line starts, the receiver takes about 600 time points a microsecond, set by the carrier in the envelope detector; once the loop runs, about 1,700. At 20 to 30 ms a point, a whole 95 us run will take 60 to 90 minutes a corner, above the 30 minutes of the plan, so the receiver bench was given 110 minutes. In the clean-clone run of `.ci/run` on commit 360e733 (10:31 to 12:23, with no other load for most of it), the spec check took 6,600 s. The typical and slow_cold receivers stopped at 41.9 and 8.4 us, receiver_fast stopped at 35.8 us, and the fast_hot receiver ran until its 110-minute limit without stopping or ending. The receiver bench is now limited to 85 minutes; in the run described next no receiver reached that limit, and `.ci/run` took 93 minutes, most of it receiver_fast's 67 minutes after the front-end samples.
 
+The clean-clone run of `.ci/run` on commit 384dd15 ended with SIGNOFF FAIL after 22 minutes. Its averager pair had a 1.2 width ratio, which put the acquisition offset at -30 mV at slow_cold, so the averager bench's acquisition step gave no time constant and the averager phase-margin row no value. The receiver stopped at 14.4 us at typical, 2.2 us at slow_cold and 9.8 us at fast_hot, and receiver_fast did not get past its initial operating point (design-failure notes). The pair is equal again in the next commit.
+
 The clean-clone run of `.ci/run` on commit 6716af0 (16:25 to 17:59, shared/ copied beside the clone, empty HOME, nothing else running after its first 20 minutes) took 5,608 s: 57 pytest cases passed, and signoff ended SIGNOFF OPEN with exit 0, every failed row on the pending list. By the CI log, its parts were: the spec check 5,591 s, the fault run 3 s, the lock check 0 s, pytest 2.6 s, and the package installs and the stimulus check the remaining 11 s. The receiver stopped with "Timestep too small" at 45.8 us at typical, 8.4 us at slow_cold and 22.4 us at fast_hot. receiver_fast waited for the 30 front-end samples, started 26 minutes in, and ran its whole 51.2 us at typical for the first time: 0 errors in 40 bits at 1.25 Mb/s (the stretch row decode_fast_rate, schematic), in 67 minutes. The block figures equal those of commit 263baa1.
 
 From the rates above, a whole 103 us receiver run at the landed options takes about 200,000 time points, 12 us at about 610 a microsecond and 91 us at about 1,600, and at about 4 Newton iterations a point and 7 to 9 ms an iteration that is 90 to 120 minutes a corner. The 40 minutes a corner of the plan allow about 300,000 iterations, about 40% of that; the settings that remove the stop (trtol 1, chgtol 1e-15) need about twice the landed points after the line starts (R11, still open).
@@ -188,8 +190,6 @@ The sequencer counts falling PWM edges. ACQ falls on the 4th and DLL_EN rises on
 The sequencer stops counting once DLL_EN is high, and the swallower stops once PASS is high (R16): a NOR in place of each clock inverter holds the clock low. The two NORs add 4 MOS, so the receiver has 653 MOS against the plan's budget of 650, counted from the netlist; at about 0.6% more cost a point, this was taken over a decoder gate other than the XNOR that the specification names. Counted from the netlist, once the loop runs the flip-flops see 5 rising clock edges a bit (the detector's two, on REF and FB, and the decoder's three, on taps 16, 20 and 36) instead of 8 (also the swallower's on every REF edge, the counter's first flip-flop on every bit and its second every other bit, and the ACQ and DLL_EN flip-flops every fourth bit).
 
 The low-pass OTAs are drawn as two 2 um units a device with a dummy at each row end, and the receiver simulates the low-pass from its extracted layout, so the receiver's netlist holds 671 MOS, 18 more than the 653 counted before the drawing (10 units and 8 dummies) and 21 over the plan's 650. They change no function and cost about 3% more a time point.
-
-The averager's pair has its output-side device 1.2 times as wide as the other, so that its follower offset at typical, which comes from the pair's unequal drain voltages, is cancelled. This is a compensation at one corner, stated as an open fault in `signoff/pending` (`averager_offset_corners`).
 
 The swallower does not gate REF. It drives the data input of the phase detector's reference flip-flop, which therefore clocks in a zero on the first REF edge after DLL_EN. REF and FB clock identical flip-flops directly, so no gate delay in the feedback path needs matching, and the receiver came to 649 transistors.
 
