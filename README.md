@@ -28,7 +28,7 @@ The test-mode pins TM, LOCK and ERRCNT[7:0] belong to the test checker, which is
 
 ## Results
 
-The figures below come from `signoff sim` runs of the circuits of this commit, with the schematic netlists and their estimated wire loads, except the low-pass, which is drawn and simulated from its extracted layout. The receiver figures come from the CI run of commit 6716af0, because the receiver run still stops. No Python model exists yet.
+The row figures below come from the clean-clone CI run of commit 55de382 and the other figures from `signoff sim` runs of its circuits, with the schematic netlists and their estimated wire loads, except the low-pass, which is drawn and simulated from its extracted layout everywhere (signoff's table still labels its rows as met on the schematic). The comparator rows were added after that run. The receiver figures come from the CI run of commit 6716af0, because the receiver run still stops. No Python model exists yet.
 
 | row | limit | typical | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
@@ -36,10 +36,11 @@ The figures below come from `signoff sim` runs of the circuits of this commit, w
 | lock_time: lock from power-up | at most 40 bits | bit 25 (partial run of commit 263baa1) | not measured | not measured | pending |
 | no_harmonic_lock, phase_error, bits_checked, supply_current | 0.9 to 1.1 periods, 5 ns, 60, 200 uA | not measured | not measured | not measured | pending |
 | min_delay: line delay, loop capacitor full | at most 1000 ns | 631 ns | 733 ns | 608 ns | met |
+| comparator_hysteresis, comparator_offset (project rows) | 3 to 15 mV; within 2 mV | 6.8 mV; -0.03 mV | 5.8 mV; -0.04 mV | 7.7 mV; -0.02 mV | met |
 | max_delay: line delay, loop capacitor empty | at most 2000 ns | 1459 ns | 1509 ns | 1386 ns | met |
 | min_delay_supply, max_delay_supply: the same at 1.08 and 1.32 V (project rows) | at most 1000 ns; 1000 to 2000 ns | | 700 and 1611 ns at 1.32 V | 549 and 1250 ns at 1.08 V | met |
-| duty_cycle_distortion: mean and 3 sigma of 30 mismatch samples | within 18 ns | 11.6 ns mean, 5.3 ns sigma (-4.3 to 27.6 ns) with the averager pair ratio of commit 384dd15 | | | pending |
-| filter_rejection at 10 MHz, extracted | at least 20 dB | 31.2 dB | 32.1 dB | 29.9 dB | met |
+| duty_cycle_distortion: mean and 3 sigma of 30 mismatch samples | within 18 ns | 44.1 ns mean, 4.3 ns sigma (31.1 to 57.1 ns) | | | pending |
+| filter_rejection at 10 MHz, extracted | at least 20 dB | 31.3 dB | 32.4 dB | 30.0 dB | met |
 | lowpass_phase_margin, extracted | at least 60 deg | 68.7 deg | 68.7 deg | 68.8 deg | met |
 | averager_phase_margin | at least 60 deg | 82.5 deg | 83.3 deg | 81.7 deg | met |
 | buffer_phase_margin | at least 60 deg | 90.8 deg | 88.0 deg | 91.7 deg | met |
@@ -47,7 +48,7 @@ The figures below come from `signoff sim` runs of the circuits of this commit, w
 | model_agreement, model_errors_15pct | | | | | not built |
 | test_mode rows, flow rows | | | | | not built |
 
-The slow_cold and fast_hot figures of the extracted low-pass come from the runs of its first drawing, and the buffer's from the CI run of commit 263baa1, since its circuit is unchanged. CI runs every row at every corner.
+The comparator, front-end, averager-tau and loop figures in the second table come from `signoff sim` runs, the others from the same CI run.
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -73,16 +74,16 @@ Every PWM edge lies 44 ns from the nearer sampling instant. The terms below use 
 
 | term | plan | measured or carried | source |
 |---|---|---|---|
-| front-end distortion, mean plus 3 sigma | 18 ns (12 ns target) | 27.6 ns | 30-sample `front_end` run of commit 384dd15 (averager pair ratio 1.2), typical, schematic |
+| front-end distortion, mean plus 3 sigma | 18 ns (12 ns target) | 57.1 ns | 30-sample `front_end` run in the CI run of commit 55de382, typical |
 | DLL static phase error at tap 20 | 3 ns | 0.1 ns (20/36 of -0.17 ns) | whole receiver at 0.5 ns maximum step, typical (plan review, R10 in detail) |
 | tap placement, stage mismatch and systematic | 6 ns | 0.7 ns systematic, mismatch not measured | taps at 444.3 and 556.3 ns in the abstol 1e-10 run (plan review, R10) |
 | threshold wander, 1.99 mV after a one at 0.65 mV/ns | 5 ns | 3.1 ns | `averager` bench, typical |
 | VTH residue at the first checked bit | 1 ns | not measured, plan figure kept | |
 | jitter of front end and line, 6 sigma | 4 ns | 2.3 ns (1.23 plus 1.02) | .noise estimates of the `front_end` and `delay_line` benches |
 | sampler aperture | 1 ns | not measured, plan figure kept | |
-| total against 44 ns | 38 ns | 41.1 ns with the stage mismatch at its plan figure | |
+| total against 44 ns | 38 ns | 70.6 ns with the stage mismatch at its plan figure | |
 
-With the averager pair ratio of commit 384dd15 the budget closed with about 3 ns to spare, if the stage mismatch stays within its plan figure. With the equal pair of this commit the nominal distortion at typical is 44.7 ns by itself, so the budget does not close until the averager's offset is removed, which is the first open term.
+The budget does not close. The averager's follower offset puts the distortion's mean at 44.1 ns, so it is the first term to remove. With the averager pair ratio of commit 384dd15, which broke acquisition at slow_cold, the same 30 samples gave 27.6 ns and the total was about 41 ns.
 
 ### Layout
 
@@ -175,6 +176,8 @@ In the spec check, the receiver is capped at 80 minutes a corner and receiver_fa
 | front_end at typical, two mismatch samples, landed options / chgtol 1e-15 (the same sharing) | 327 s / 340 s |
 
 Before the line starts, the receiver takes about 600 time points a microsecond, set by the carrier in the envelope detector; once the loop runs, about 1,700. At 20 to 30 ms a point, a whole 95 us run will take 60 to 90 minutes a corner, above the 30 minutes of the plan, so the receiver bench was given 110 minutes. In the clean-clone run of `.ci/run` on commit 360e733 (10:31 to 12:23, with no other load for most of it), the spec check took 6,600 s. The typical and slow_cold receivers stopped at 41.9 and 8.4 us, receiver_fast stopped at 35.8 us, and the fast_hot receiver ran until its 110-minute limit without stopping or ending. The receiver bench is now limited to 85 minutes; in the run described next no receiver reached that limit, and `.ci/run` took 93 minutes, most of it receiver_fast's 67 minutes after the front-end samples.
+
+The clean-clone run of `.ci/run` on commit 55de382 (23:41 to 23:59, shared/ copied beside the clone, empty HOME, three niced simulations of this session sharing the machine) took 1,075 s and ended with exit 0: 57 pytest cases passed, `signoff/kilar.toml` ended SIGNOFF OPEN with every failed row on the pending list, and `signoff/front_end.toml` ended SIGNOFF PASS. By the CI log, the spec check took 1,057 s, the fault run 3 s, the lock check 0 s, and the analog configuration about 10 s. The run was short because every receiver run stopped early: at 14.4 us at typical, 25.0 us at slow_cold and 21.3 us at fast_hot, and receiver_fast at its initial operating point. With receivers that run to their ends, the caps of 80 and 65 minutes bound the spec check.
 
 The clean-clone run of `.ci/run` on commit 384dd15 ended with SIGNOFF FAIL after 22 minutes. Its averager pair had a 1.2 width ratio, which put the acquisition offset at -30 mV at slow_cold, so the averager bench's acquisition step gave no time constant and the averager phase-margin row no value. The receiver stopped at 14.4 us at typical, 2.2 us at slow_cold and 9.8 us at fast_hot, and receiver_fast did not get past its initial operating point (design-failure notes). The pair is equal again in the next commit.
 
