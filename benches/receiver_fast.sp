@@ -33,11 +33,14 @@ XLOAD2 rclk_load rclk vdd 0 sg13g2_inv_1
 * Preset the state after start-up
 * The sequencer and swallower flip-flops hold a one on their slave node (net5), so
 * ACQ is low and the loop is enabled. VCTRL starts near an 800 ns line delay and the
-* threshold at its settled value, so the loop only trims the delay.
+* threshold at its settled value, so the loop only trims the delay. The comparator's
+* latch is preset with PWM low, because with hysteresis it has two DC states and the
+* operating point at full supply is not found without it.
 .ic v(xrx.xseq.xen.net5)={vdd} v(xrx.xseq.xen.net2)=0 v(xrx.xseq.xen.net1)=0
 + v(xrx.xseq.xacq.net5)={vdd} v(xrx.xseq.xacq.net2)=0 v(xrx.xseq.xacq.net1)=0
 + v(xrx.xsw.xarm.net5)={vdd} v(xrx.xsw.xarm.net2)=0 v(xrx.xsw.xarm.net1)=0
-+ v(xrx.vctrl)=0.55 v(xrx.xfe.vth)=0.557 v(xrx.xfe.xavg.avg)=0.557
++ v(xrx.vctrl)=0.55 v(xrx.xfe.vth)=0.60 v(xrx.xfe.xavg.avg)=0.60
++ v(xrx.xfe.xcmp.a)={vdd} v(xrx.xfe.xcmp.b)=0.54 v(xrx.xfe.xcmp.stage)={vdd} v(xrx.pwm)=0
 
 .save v(xrx.ref) v(xrx.fb) v(xrx.t16) v(xrx.t20) v(dout) v(rclk) v(vdd) i(VDD)
 + v(xrx.pwm) v(xrx.vctrl)

@@ -206,7 +206,7 @@ Centring the comparator exposed the averager's offset
 
 With the comparator centred, the front end's distortion went from -3.9 to +18.6 ns at typical with mismatch off, because the comparator's -16 mV offset had been hiding the averager follower's +11.5 to +12.4 mV offset (about +31 ns) and the detector's 2 mV/ns recharge (about +9 ns). The follower's offset comes from the pair's drains. The kit's NMOS conducts about 19 mV/V more as its drain rises in weak inversion, even at 5 um length, and the diode side sits near VDD while the output sits at VTH. The output-side device of the pair is now 1.2 times the other, which cancels the offset at typical (+0.3 mV at DC) but leaves about -6 mV at slow_cold and +20 mV at fast_hot. A ratio of 1.25 moved the acquisition offset to -19.5 mV, where the averager bench never reached its 63% step target and the phase-margin row was not measured. The detector's hold capacitor is halved to 0.75 pF, so it recharges at 4 mV/ns, above the envelope's 3.7 mV/ns decay. The larger pair (100 um2) loads the pre-average node and first slowed the averager to 12.6 us, so the pre-average capacitor is 0.38 pF and the normal tail about 50 nA (8.5 us and 1.4 us). Nominal runs of the front end with these changes give 12.6 ns of worst-case distortion at typical, -31.0 ns at slow_cold and +79.0 ns at fast_hot (``signoff sim``, one sample each, schematic), where the first cut gave -12.2, -34.3 and +39.3 ns with the comparator's offset masking the averager's. The fast_hot figure leaves no margin for decoding. Over 30 mismatch samples at typical the distortion is 11.6 ns mean and 5.3 ns sigma, -4.3 to 27.6 ns at 3 sigma against 18 ns, with one sample's worst pulse at -7.8 ns. One fix of the follower's offset at every corner was tried on the averager's OTA alone (DC, follower at 0.5 to 0.65 V, normal mode). With equal pair devices the offset is +1.2 to +4.7 mV at slow_cold, +7.0 to +10.4 mV at typical and +19.0 to +25.1 mV at fast_hot. An NMOS cascode of 40 by 0.5 um above each pair device, both gated by the output, so that the pair's drains sit equal, halved it at typical (+3.8 to +5.3 mV) but left +11.5 to +15.8 mV at fast_hot, so the pair's drains are not the only cause and the mirror's unequal drain voltages are the next suspect. It was not landed. A passive averager would remove the offset at every corner, but the specification's averager phase-margin row needs an OTA loop. The 1.2 ratio itself failed in the clean-clone CI run of commit 384dd15: at slow_cold it put the acquisition offset at -30 mV (DC, the same deck), so the averager bench's acquisition step never reached its 63% point and the averager phase-margin row gave no value. The pair is equal again, which passes the averager bench at all three corners (82.5, 83.3 and 81.7 deg; acquisition tau 0.61, 1.09 and 0.38 us) and leaves the follower's offset open. With it, the front end's worst distortion with no mismatch is +44.7 ns at typical and +19.6 ns at slow_cold (``signoff sim``, one sample each, schematic), which at typical leaves no decode margin of the 44 ns. At fast_hot the measurement refused the run, because VTH moved 3.02 mV over the measured bits against the 3 mV it allows, with the averager's normal time constant at 1.5 us there. The comparator is not given an offset to cancel it, since that would only move the same one-corner compensation into the comparator.
 
-In the same CI run the receiver stopped earlier than before, at 14.4 us at typical, 2.2 us at slow_cold (during the supply ramp) and 9.8 us at fast_hot, and receiver_fast did not get past its initial operating point, whose Newton solution held NaN. A copy of that receiver_fast deck, run for 50 ns, reproduced the failed operating point and printed, before it, repeated warnings from the kit's rhigh model that the voltage across several resistors (the line's V-to-I degeneration, the averager's pre-average resistor, the detector's resistors and the bias gate resistor) exceeded the model's vmax, so the Newton iterates had left every physical range. receiver_fast starts with the supply already at 1.2 V, so its first operating point is one of the whole receiver at full supply. The same copy with its initial conditions removed failed in the same way, so the presets are not the cause. The receiver bench, whose supply ramps from 0 V, finds its first operating point. The cause of this failed operating point was not traced further, and receiver_fast failed the same way in the CI run of commit 55de382, where the receiver stopped at 14.4 us at typical, 25.0 us at slow_cold and 21.3 us at fast_hot.
+In the same CI run the receiver stopped earlier than before, at 14.4 us at typical, 2.2 us at slow_cold (during the supply ramp) and 9.8 us at fast_hot, and receiver_fast did not get past its initial operating point, whose Newton solution held NaN. A copy of that receiver_fast deck, run for 50 ns, reproduced the failed operating point and printed, before it, repeated warnings from the kit's rhigh model that the voltage across several resistors (the line's V-to-I degeneration, the averager's pre-average resistor, the detector's resistors and the bias gate resistor) exceeded the model's vmax, so the Newton iterates had left every physical range. receiver_fast starts with the supply already at 1.2 V, so its first operating point is one of the whole receiver at full supply. The same copy with its initial conditions removed failed in the same way, so the presets are not the cause. The receiver bench, whose supply ramps from 0 V, finds its first operating point. receiver_fast failed the same way in the CI run of commit 55de382, where the receiver stopped at 14.4 us at typical, 25.0 us at slow_cold and 21.3 us at fast_hot. The cause is the comparator's hysteresis: with its cross-coupled loads above the diodes it has two DC states, and the Newton solve of the whole receiver at full supply does not find either from its zero start. The same copy with the previous comparator found its operating point, and so did the new comparator with its latch preset (A at VDD, B at 0.54 V, PWM low). The bench now presets the latch with the other start-up state, and the threshold at its settled 0.60 V.
 
 Floor mirror drifted over the kit's corners
 -------------------------------------------

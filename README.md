@@ -28,7 +28,7 @@ The test-mode pins TM, LOCK and ERRCNT[7:0] belong to the test checker, which is
 
 ## Results
 
-The row figures below come from the clean-clone CI run of commit 55de382 and the other figures from `signoff sim` runs of its circuits, with the schematic netlists and their estimated wire loads, except the low-pass, which is drawn and simulated from its extracted layout everywhere (signoff's table still labels its rows as met on the schematic). The comparator rows were added after that run. The receiver figures come from the CI run of commit 6716af0, because the receiver run still stops. No Python model exists yet.
+The row figures below come from the clean-clone CI run of commit 55de382 and the other figures from `signoff sim` runs of its circuits, with the schematic netlists and their estimated wire loads, except the low-pass, which is drawn and simulated from its extracted layout everywhere (signoff's table still labels its rows as met on the schematic). The comparator rows were added after that run and met at every corner in the CI run of commit a09de3b (1,083 s, OPEN and PASS), with the figures below. The receiver figures come from the CI run of commit 6716af0, because the receiver run still stops. No Python model exists yet.
 
 | row | limit | typical | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
@@ -177,7 +177,7 @@ In the spec check, the receiver is capped at 80 minutes a corner and receiver_fa
 
 Before the line starts, the receiver takes about 600 time points a microsecond, set by the carrier in the envelope detector; once the loop runs, about 1,700. At 20 to 30 ms a point, a whole 95 us run will take 60 to 90 minutes a corner, above the 30 minutes of the plan, so the receiver bench was given 110 minutes. In the clean-clone run of `.ci/run` on commit 360e733 (10:31 to 12:23, with no other load for most of it), the spec check took 6,600 s. The typical and slow_cold receivers stopped at 41.9 and 8.4 us, receiver_fast stopped at 35.8 us, and the fast_hot receiver ran until its 110-minute limit without stopping or ending. The receiver bench is now limited to 85 minutes; in the run described next no receiver reached that limit, and `.ci/run` took 93 minutes, most of it receiver_fast's 67 minutes after the front-end samples.
 
-The clean-clone run of `.ci/run` on commit 55de382 (23:41 to 23:59, shared/ copied beside the clone, empty HOME, three niced simulations of this session sharing the machine) took 1,075 s and ended with exit 0: 57 pytest cases passed, `signoff/kilar.toml` ended SIGNOFF OPEN with every failed row on the pending list, and `signoff/front_end.toml` ended SIGNOFF PASS. By the CI log, the spec check took 1,057 s, the fault run 3 s, the lock check 0 s, and the analog configuration about 10 s. The run was short because every receiver run stopped early: at 14.4 us at typical, 25.0 us at slow_cold and 21.3 us at fast_hot, and receiver_fast at its initial operating point. With receivers that run to their ends, the caps of 80 and 65 minutes bound the spec check.
+The clean-clone run of `.ci/run` on commit 55de382 (23:41 to 23:59, shared/ copied beside the clone, empty HOME, three niced simulations of this session sharing the machine) took 1,075 s and ended with exit 0: 57 pytest cases passed, `signoff/kilar.toml` ended SIGNOFF OPEN with every failed row on the pending list, and `signoff/front_end.toml` ended SIGNOFF PASS. By the CI log, the spec check took 1,057 s, the fault run 3 s, the lock check 0 s, and the analog configuration about 10 s. The run was short because every receiver run stopped early: at 14.4 us at typical, 25.0 us at slow_cold and 21.3 us at fast_hot, and receiver_fast at its initial operating point, which the bistable comparator left unfound until its latch was preset in the bench. With receivers that run to their ends, the caps of 80 and 65 minutes bound the spec check.
 
 The clean-clone run of `.ci/run` on commit 384dd15 ended with SIGNOFF FAIL after 22 minutes. Its averager pair had a 1.2 width ratio, which put the acquisition offset at -30 mV at slow_cold, so the averager bench's acquisition step gave no time constant and the averager phase-margin row no value. The receiver stopped at 14.4 us at typical, 2.2 us at slow_cold and 9.8 us at fast_hot, and receiver_fast did not get past its initial operating point (design-failure notes). The pair is equal again in the next commit.
 
