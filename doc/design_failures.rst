@@ -176,6 +176,50 @@ The receiver's time points follow the truncation-error floor of the MOS devices'
 
 ngspice bounds each charge's error by reltol times the larger of the charge and chgtol, and each MOS carries its own terminal charges of well under 1 fC, so the product of reltol and chgtol sets every device's bound. The points scale as its cube root (tenfold looser gives 2.4 times fewer points, tenfold tighter 1.9 times more), and slower or faster edges change nothing, because the truncation error is scale-free. No tolerance can therefore be loosened for the line and kept tight for the flip-flops. The first 30 us of the receiver at typical (netlist of commit 6716af0, six runs sharing the machine) cost 200,295 Newton iterations and 677 s at the landed options, 215,121 with a 4 ns maximum step, 216,676 with none, 200,284 with gear of maximum order 3, and 328,242 (1,091 s) with chgtol 1e-15 and a 4 ns step; trapezoidal integration stopped at 28.0 us. The maximum step is therefore not what sets the receiver's cost once the line runs.
 
+Whole receiver runs with chgtol 1e-15 were run outside CI on the netlist of commit 6716af0 (the front end before the comparator and averager changes), at all three corners, with the landed options and chgtol 1e-15, six to eleven other simulations sharing the machine and the runs niced for part of the time. All three ran their whole 103 us for the first time with one setting, and every receiver row held (kilar.measure on each run's waveforms):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bit errors in 60
+     - lock bit
+     - delay (periods)
+     - phase error
+     - supply current
+     - Newton iterations
+     - accepted and rejected points
+     - analysis time
+   * - typical
+     - 0
+     - 25
+     - 0.9998
+     - -0.21 ns
+     - 78.4 uA
+     - 1,465,529
+     - 278,443 and 138,364
+     - 9,223 s
+   * - slow_cold
+     - 0
+     - 33
+     - 0.9998
+     - -0.18 ns
+     - 63.0 uA
+     - 1,457,803
+     - 280,715 and 136,482
+     - 9,196 s
+   * - fast_hot
+     - 0
+     - 21
+     - 0.9989
+     - -1.11 ns
+     - 104.8 uA
+     - 1,403,531
+     - 268,799 and 131,427
+     - 9,014 s
+
+So chgtol 1e-15 holds over whole runs where the landed options stopped at 45.8, 8.4 and 22.4 us, and the circuit meets decode, lock_time, no_harmonic_lock, phase_error and supply_current there. It is not landed because the runs cost about 1.45 million Newton iterations, as the cost bound above predicted, which is about 80 minutes a corner at 3.4 ms an iteration on an unloaded machine and two and a half hours with the machine shared, against 40 minutes in the plan.
+
 Sequencer counted an edge twice at reltol 1e-3
 ----------------------------------------------
 

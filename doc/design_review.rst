@@ -77,7 +77,7 @@ Findings on the first cut
      - The receiver transient stops with "Timestep too small" at a flip-flop edge before its end (41.9 us at typical, 8.4 us at slow_cold); at fast_hot it did not end within 110 minutes.
      - blocks every receiver row
      - The stop was traced to the gate-to-channel tunnelling current of the kit's PSP model as ngspice runs it, and to a step that begins a flip-flop's edge unseen because the flip-flop's charges fall under ngspice's 10 fC charge floor. Once that step's Newton solve fails, the solution holds NaN and every retry starts from it, so the step falls to 2.5e-21 s. A flip-flop with no latch (true single-phase clock) does not stop, but loses its state at fast_hot, and one with a keeper stops again. A truncation-error tolerance of 1, or chgtol 1e-15, removes it in the small decks, but each nearly doubles the receiver's time points after the line starts, so neither is landed until the receiver's cost falls (R11).
-     - the one-flip-flop deck and the reduced receiver deck at four maximum steps, recorded in the design-failure notes; ``receiver`` at every corner, pending
+     - the one-flip-flop deck and the reduced receiver deck at four maximum steps, and whole receiver runs with chgtol 1e-15 at all three corners outside CI (every receiver row met on the netlist of commit 6716af0), recorded in the design-failure notes; ``receiver`` at every corner, pending
    * - R11
      - The receiver costs too much for CI: about 600 time points a microsecond before the line starts and 1,600 after, about 4 Newton iterations a point, and 90% of the time in device evaluation.
      - erodes CI; with R10, blocks every receiver row

@@ -66,6 +66,8 @@ The comparator, front-end, averager-tau and loop figures in the second table com
 
 The comparator's hysteresis comes from cross-coupled loads at 1.2 of the diode loads, chosen to clear the 2.5 mV peak-to-peak carrier ripple left at its input while keeping the edge shift from unequal slopes under 1 ns. The front end's distortion is now set by the averager, whose follower has +4 to +23 mV of offset from slow_cold to fast_hot because its pair's drains sit at unequal voltages. A 1.2 width ratio in the pair cancelled it at typical but put the acquisition offset at -30 mV at slow_cold, where the averager bench then failed in the CI run of commit 384dd15, so the pair is equal again and the fix is open (pending row `averager_offset_corners`).
 
+Outside CI, whole receiver runs with chgtol 1e-15 on the netlist of commit 6716af0 (before the comparator and averager changes, schematic) ran their whole 103 us at all three corners and met every receiver row: 0 errors in 60 bits at each, lock at bits 25, 33 and 21, 0.9998, 0.9998 and 0.9989 periods, phase errors of -0.21, -0.18 and -1.11 ns, and 78.4 uA at typical. Each took about 1.45 million Newton iterations and two and a half hours with the machine shared (design-failure notes).
+
 The receiver run stops with "Timestep too small" at a flip-flop edge at all three corners. At the stop, the Newton solution holds NaN, and ngspice starts every retry from it, so the step falls to 2.5e-21 s. The stop needs a long step into a flip-flop's regeneration. chgtol 1e-15 or a truncation-error tolerance of 1 removes it in the small decks but costs 1.6 to 2 times the landed Newton iterations, and a flip-flop with no latch, which does not stop, loses its state at fast_hot. The runs are in the design-failure notes. The receiver rows therefore stay pending.
 
 ### Edge budget
@@ -131,7 +133,7 @@ You need `ngspice` (45), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with nump
 | `benches/` | plain ngspice decks, one a figure group |
 | `kilar/` | the stimulus generator and the timing measurements, which run as the benches' post scripts |
 | `tests/` | pytest cases of the measurements, generated stimuli in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the copy of the locked limits, the project's configuration and the pending list |
+| `signoff/` | the copy of the locked limits, the configurations of the receiver and of the drawn core, and the pending list |
 | `layout/` | the klayout.db script that draws the front-end core |
 | `crossings/` | the configuration of the supply crossings, which CI does not run |
 | `doc/` | the design review, the notes on design failures and the layout plot |
@@ -174,8 +176,11 @@ In the spec check, the receiver is capped at 80 minutes a corner and receiver_fa
 | delay_line at typical, landed options / chgtol 1e-15 (6 to 9 runs sharing) | 407 s / 677 s |
 | receiver_fast at typical, landed options, in the clean-clone `.ci/run` of commit 6716af0: whole 51.2 us run | 4,021 s: 98,186 accepted, 42,419 rejected, 592,284 iterations |
 | front_end at typical, two mismatch samples, landed options / chgtol 1e-15 (the same sharing) | 327 s / 340 s |
+| receiver, whole 103 us with chgtol 1e-15 (netlist of commit 6716af0, 6 to 11 runs sharing, niced for part), typical / slow_cold / fast_hot | 9,223 / 9,196 / 9,014 s of analysis, 1.47, 1.46 and 1.40 million iterations |
 
 Before the line starts, the receiver takes about 600 time points a microsecond, set by the carrier in the envelope detector; once the loop runs, about 1,700. At 20 to 30 ms a point, a whole 95 us run will take 60 to 90 minutes a corner, above the 30 minutes of the plan, so the receiver bench was given 110 minutes. In the clean-clone run of `.ci/run` on commit 360e733 (10:31 to 12:23, with no other load for most of it), the spec check took 6,600 s. The typical and slow_cold receivers stopped at 41.9 and 8.4 us, receiver_fast stopped at 35.8 us, and the fast_hot receiver ran until its 110-minute limit without stopping or ending. The receiver bench is now limited to 85 minutes; in the run described next no receiver reached that limit, and `.ci/run` took 93 minutes, most of it receiver_fast's 67 minutes after the front-end samples.
+
+The clean-clone run of `.ci/run` on commit 15dfc7d (00:22 to 00:57, the same set-up) took 2,107 s and ended with exit 0, `signoff/kilar.toml` SIGNOFF OPEN and `signoff/front_end.toml` SIGNOFF PASS. The spec check took 2,090 s. The receiver stopped at the same instants as before, and receiver_fast, with its comparator latch preset, found its operating point, started 13 minutes in and stopped with "Timestep too small" at 33.6 us.
 
 The clean-clone run of `.ci/run` on commit 55de382 (23:41 to 23:59, shared/ copied beside the clone, empty HOME, three niced simulations of this session sharing the machine) took 1,075 s and ended with exit 0: 57 pytest cases passed, `signoff/kilar.toml` ended SIGNOFF OPEN with every failed row on the pending list, and `signoff/front_end.toml` ended SIGNOFF PASS. By the CI log, the spec check took 1,057 s, the fault run 3 s, the lock check 0 s, and the analog configuration about 10 s. The run was short because every receiver run stopped early: at 14.4 us at typical, 25.0 us at slow_cold and 21.3 us at fast_hot, and receiver_fast at its initial operating point, which the bistable comparator left unfound until its latch was preset in the bench. With receivers that run to their ends, the caps of 80 and 65 minutes bound the spec check.
 
