@@ -14,7 +14,7 @@ XM3 MIR MIR VDD VDD sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=1
 XM4 OUT MIR VDD VDD sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u      $ 64 um2 for offset, sources the 10 uA acquisition current
 
 * Normal tail
-XM5 TAIL VBN VSS VSS sg13_lv_nmos w=0.5u l=45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ about 50 nA, tau near 8 us on 10 pF and the larger pair
+XM5 TAIL VBN VSS VSS sg13_lv_nmos w=0.5u l=45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ about 50 nA, tau 1.5 to 6.9 us on 10 pF over the corners
 
 * Acquisition tail
 XM7 TAIL ACQ FAST VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ acquisition switch, above the source so FAST never floats
