@@ -5,10 +5,10 @@ LAYOUT_CONFIG = signoff/front_end.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RUN = build/signoff/kilar.sim.receiver/spec/receiver/typical
 
-.PHONY: sim corners test pytest signoff stimuli layout
+.PHONY: sim corners test pytest signoff stimuli layout guards
 
 # Receiver at typical, decoded bits against the sent ones
-sim: layout
+sim: layout guards
 	signoff sim $(CONFIG) receiver --corner typical
 	$(PYTHON) -m kilar.bits $(RUN)/receiver.dat tests/cases/prbs7_103.bits
 
@@ -25,9 +25,16 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout guards
 	signoff run $(CONFIG)
 	signoff run $(LAYOUT_CONFIG)
+
+# Compile the benches' step guard
+guards: build/osdi/step_guard.osdi
+
+build/osdi/step_guard.osdi: benches/step_guard.va
+	mkdir -p build/osdi
+	openvaf $< -o $@
 
 # Draw the front-end core
 layout:
@@ -46,7 +53,7 @@ corner_of = $(word 2,$(subst ., ,$(1)))
 crossings: $(CROSSING_RUNS)
 
 # Run one bench at one corner into build/crossings/BENCH/CORNER; the front end runs one sample
-crossing.%: layout
+crossing.%: layout guards
 	@echo "crossings: $(call bench_of,$*) at $(call corner_of,$*)"
 	signoff sim $(CROSSINGS) $(call bench_of,$*) --corner $(call corner_of,$*) \
 	  $(if $(filter front_end,$(call bench_of,$*)),--samples 0) \

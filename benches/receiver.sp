@@ -11,6 +11,11 @@
 * Carrier peak current for 0.6 V at the high level
 .param ipk = 4.7735m
 
+* Carrier phase at the bit boundaries
+* The front-end bench finds its widest sliced pulses at 270 degrees (4.712389 rad) at typical
+* and fast_hot.
+.param carrier_phase = 4.712389
+
 * Supply ramp and bias
 VDD vdd 0 pwl(0 0 1u {vdd})
 IBIAS vdd ibias pwl(0 0 1u 10u)
@@ -25,12 +30,14 @@ LTANK rfin coil 1u
 RCOIL coil 0 3.1416
 CTANK rfin 0 253.3p
 RLOAD rfin 0 139.63
-Bdrive 0 rfin I = {ipk} * v(ask) * sin(2 * pi * 10e6 * time)
+Bdrive 0 rfin I = {ipk} * v(ask) * sin(2 * pi * 10e6 * time + {carrier_phase})
 
 * Receiver and its output loads
 XRX rfin ibias rstn dout rclk vdd 0 receiver
 XLOAD1 dout_load dout vdd 0 sg13g2_inv_1
 XLOAD2 rclk_load rclk vdd 0 sg13g2_inv_1
+
+.include receiver_guards.sp
 
 .save v(xrx.ref) v(xrx.fb) v(xrx.t16) v(xrx.t20) v(dout) v(rclk) v(vdd) i(VDD)
 + v(xrx.pwm) v(xrx.vctrl)
@@ -47,6 +54,24 @@ let t20 = v(xrx.t20)
 let idd = -i(VDD)
 let pwm = v(xrx.pwm)
 let vctrl = v(xrx.vctrl)
-wrdata receiver.dat ref fb t16 t20 dout rclk idd vdd pwm vctrl
+
+* Add the guarded nodes, their windows and the flip-flop clocks
+let guard_ref = v(xrx.xline.xe2.slow)
+let guard_t16 = v(xrx.xline.xs16.slow)
+let guard_t20 = v(xrx.xline.xs20.slow)
+let guard_t36 = v(xrx.xline.xs36.slow)
+let guard_pwm = v(xrx.xfe.xcmp.stage)
+let line_low_v = line_low * v(vdd)
+let line_high_v = line_high * v(vdd)
+let stage_low_v = stage_low * v(vdd)
+let stage_high_v = stage_high * v(vdd)
+let sequencer_clock = v(xrx.xseq.pwmb)
+let counter_bit0 = v(xrx.xseq.qb0)
+let counter_bit1 = v(xrx.xseq.qb1)
+let swallower_clock = v(xrx.xsw.refb)
+let detector_reset = v(xrx.xpd.resetb)
+wrdata receiver.dat ref fb t16 t20 dout rclk idd vdd pwm vctrl guard_ref guard_t16 guard_t20
++ guard_t36 guard_pwm line_low_v line_high_v stage_low_v stage_high_v sequencer_clock
++ counter_bit0 counter_bit1 swallower_clock detector_reset
 .endc
 .end

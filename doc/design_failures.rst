@@ -263,3 +263,22 @@ Low-pass schematic and drawing disagreed
 ----------------------------------------
 
 The drawn low-pass first gave 31.1 dB of rejection against 29.3 dB on the schematic. Its OTAs are drawn as pairs of 2 um units for common centroid, while the schematic had single 4 um devices, and from the same bias diode the two narrow units carry about 7% less tail current, which lowers the crossover from 1.25 to 1.16 MHz. The schematic now has the drawn units. On the way, two port pads on adjacent input tracks at the minimum 0.6 um pitch were 0.20 um apart against 0.21 um (M2.b), so the port pads on Metal2 are now as narrow as a track.
+
+Averager follower offset from a pair device in triode
+-----------------------------------------------------
+
+The averager's NMOS follower had +4 mV (slow_cold) to +23 mV (fast_hot) of systematic offset, which widened every sliced pulse by up to 85 ns at fast_hot and broke decoding there (R18). Holding the pair's drains at equal voltages was not enough. Self-cascodes on the NMOS pair and the PMOS mirror took the offset only from 9.3 to 6.0 mV at typical and from 23 to 19 mV at fast_hot. In a follower the output-side pair device has its drain on its own gate, and with the kit's NMOS threshold near 0.2 V (0.1 V at fast_hot) that device ran at 35 to 70 mV of drain-source voltage, in triode, where the kit's NMOS drain conductance is about 0.02 of its gm even at long length (the PMOS's is about 0.001). The follower now has a PMOS pair (40 by 2.5 um) into an NMOS mirror cascoded by 20 um devices whose 40 um diodes hold both mirror drains at the same voltage, above 0.2 V at every corner. Its 110 nA tail is mirrored from IBIAS through steps of equal length, so the normal-mode time constant stays at 6.5 to 10.4 us (it was 1.5 to 6.9 us). The ``averager`` bench gives 0.01 to 0.05 mV of offset at every corner at 1.08, 1.2 and 1.32 V (schematic).
+
+The acquisition follower, idle while ACQ is low, leaked 8 nA into VTH at fast_hot through its floating pair. It now reaches VTH through a switch that opens with ACQ, and two pull-ups hold its idle nodes at VDD.
+
+Averager bench lost its operating point at slow_cold
+----------------------------------------------------
+
+With the new follower, the ``averager`` bench found no operating point at slow_cold: gmin and source stepping, which ngspice tries after 100 plain Newton iterations, settled on a false state with the loops' outputs near 0.3 V, and the phase-margin measurement failed. Each of the bench's followers converged alone, and together they needed about 200 iterations. The bench now allows 500 first iterations (``itl1``) and starts its transient averagers at their input level by ``.ic``. Its loop-gain coil was also wrong: 1 H resonated with the 10 pF threshold capacitor near 50 kHz, above the normal loop's crossing near 20 kHz, so the normal loop's margin read 139 to 157 deg. The coil is now 1 GH, and the normal loop gives 84 to 86 deg.
+
+Front-end bench measured an unsettled threshold
+-----------------------------------------------
+
+With the averager's offset removed, the front-end bench still gave +14.3 ns at typical and -25.2 ns at slow_cold, and refused fast_hot because VTH moved 3.23 mV over the measured bits. Most of it was the bench. The release of ACQ kicks VTH by 10 to 20 mV, and after 18 us in normal mode VTH was still 0.8 mV (fast_hot), 1.4 mV (typical) and 7.7 mV (slow_cold) short of the low-pass mean, which alone narrowed the pulses by about 19 ns at slow_cold. Every measured run also starts with an empty tank, whose first bit lifts the low-pass output by about 20 mV and pumped VTH up by 3 to 4 mV for the rest of the run. The pre-run now starts normal mode from the low-pass mean of its acquisition part, extrapolates the last of the approach from three window averages, and holds VTH at that value through the three unmeasured lead-in zeros, releasing it 3 us before the first measured pulse. The measured figures then come to +10.0 ns at typical, -12.1 ns at slow_cold and +11.7 ns at fast_hot (one sample, no mismatch, schematic), with VTH moving under 0.9 mV over the measured bits.
+
+What remains is in the circuit. An averaging slicer puts VTH at the mean of the filtered envelope, and the envelope falls (carrier switching on) with a slower tail than it rises, so VTH sits 1.0 mV (typical) to 2.2 to 2.6 mV (fast_hot) above the middle of the two levels, about +3 and +6 to +7 ns of width. At slow_cold the follower settles 1.8 mV below the rippled low-pass mean, about -5.5 ns, against under 0.05 mV on a clean DC input. The detector's recharge current is near its best for this (4.8 um: +1.5 ns on a lone zero at fast_hot; 9.6 um: -4.7 ns and 110 mV higher levels; 3.6 um: +5.5 ns). The fix needs a more linear detector or a threshold corrected for the asymmetry and is not built (pending rows ``width_error_nominal`` and ``duty_cycle_distortion``).

@@ -15,6 +15,7 @@ SAMPLE_LEAD_NS = 1.0
 ALIGN_SPAN_BITS = 8
 PULSE_SEARCH_NS = 600.0
 VTH_SETTLED_MV = 3.0
+WIDTH_TIE_NS = 0.001
 SUPPLY_SETTLED_SHARE = 0.9
 HYSTERESIS_SHARE = 0.1
 RECEIVER_CHECKED_BITS = 60
@@ -369,18 +370,42 @@ def threshold_drift(waveform, starts, measured):
     return window_mean(time, vth, last, last + period) - window_mean(time, vth, first, first + period)
 
 
+def phase_spread(errors_by_phase):
+    """Return the largest less the smallest of the phases' mean errors."""
+    means = [float(np.mean(errors)) for errors in errors_by_phase if len(errors)]
+    if len(means) < 2 or len(means) != len(errors_by_phase):
+        raise MeasureError("the phase spread needs two phases or more, each with a pulse")
+    return max(means) - min(means)
+
+
+def worst_phase(errors_by_phase, tie=WIDTH_TIE_NS * 1e-9):
+    """Return the index of the phase holding the worst signed error.
+
+    Errors within tie of the worst count as equal and the first phase wins,
+    so that phases alike but for interpolation noise give phase 0.
+    """
+    worst = worst_signed([error for errors in errors_by_phase for error in errors])
+    for index, errors in enumerate(errors_by_phase):
+        if any(abs(error - worst) <= tie for error in errors):
+            return index
+    raise MeasureError("no phase holds the worst error")
+
+
 def front_end_figures(waveforms, starts, widths, measured):
-    """Return dcd_ns and dcd_mean_ns over every phase."""
-    errors = []
+    """Return dcd_ns, dcd_mean_ns, phase_spread_ns and worst_phase_deg over every phase."""
+    errors_by_phase = []
     for phase, waveform in enumerate(waveforms):
         drift = threshold_drift(waveform, starts, measured)
         if abs(drift) * 1e3 > VTH_SETTLED_MV:
             raise MeasureError(f"phase {phase}: vth moved {drift * 1e3:.2f} mV from the first "
                                f"measured bit to the last, more than {VTH_SETTLED_MV} mV; "
                                "the averager has not settled")
-        errors.extend(pulse_errors(waveform, starts, widths, measured))
+        errors_by_phase.append(pulse_errors(waveform, starts, widths, measured))
+    errors = [error for phase_errors in errors_by_phase for error in phase_errors]
     return {"dcd_ns": worst_signed(errors) * 1e9,
-            "dcd_mean_ns": float(np.mean(errors)) * 1e9}
+            "dcd_mean_ns": float(np.mean(errors)) * 1e9,
+            "phase_spread_ns": phase_spread(errors_by_phase) * 1e9,
+            "worst_phase_deg": worst_phase(errors_by_phase) * 360 // len(errors_by_phase)}
 
 
 # Command line
@@ -393,6 +418,13 @@ def run_folder():
     return Path(folder)
 
 
+def check_guards(path):
+    """Fail a receiver run whose step guards missed a flip-flop clock edge."""
+    from kilar import guards
+    checked = guards.check_guards(path)
+    print(f"measure: {checked} flip-flop clock edges inside a guard window", file=sys.stderr)
+
+
 def measure(bench, case):
     """Return the figures of bench as an ordered dict."""
     folder = run_folder()
@@ -402,11 +434,14 @@ def measure(bench, case):
         figures = receiver_figures(waveform, period, bits, RECEIVER_CHECKED_BITS)
         order = ["bit_errors", "bits_checked", "lock_bits", "delay_periods",
                  "phase_error_ns", "idd_ua", "tap16_ns", "tap20_ns"]
+        check_guards(folder / "receiver.dat")
         return {name: figures[name] for name in order}
     if bench == "receiver_fast":
         period, bits = read_bits(case)
         waveform = read_waveform(folder / "receiver_fast.dat", RECEIVER_COLUMNS)
-        return receiver_fast_figures(waveform, period, bits, 40)
+        figures = receiver_fast_figures(waveform, period, bits, 40)
+        check_guards(folder / "receiver_fast.dat")
+        return figures
     if bench == "front_end":
         starts, widths, measured = read_pattern(case)
         waveforms = [read_waveform(folder / f"front_end_phase{phase}.dat", FRONT_END_COLUMNS)

@@ -1,22 +1,41 @@
 * KILAR averager OTA
 .subckt ota5t_acquire INP INN OUT ACQ VBN VDD VSS
 
-* Input pair
-* The kit's NMOS conducts about 19 mV/V more in weak inversion as its drain rises, and the
-* diode side sits near VDD while the output sits at VTH, so the follower has 4 to 23 mV of
-* offset over the corners. A wider M2 cancels it at typical only and moves the acquisition
-* offset to -30 mV at slow_cold, where acquisition then fails, so the pair is equal.
-XM1 MIR INP TAIL VSS sg13_lv_nmos w=20u l=5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u      $ 100 um2 for offset
-XM2 OUT INN TAIL VSS sg13_lv_nmos w=20u l=5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u      $ 100 um2 for offset
+* Normal input pair
+* The follower's output device has its drain on its own gate, so its drain-source voltage is
+* its gate-source voltage. The kit's NMOS sits near 0.2 V threshold and would run there at
+* 50 to 100 mV in weak inversion, in triode, which gave the NMOS pair of 4 to 23 mV of
+* offset. A PMOS pair sits 0.3 V from its drain and its drain conductance is a tenth of the
+* NMOS one, so the pair is PMOS.
+XM1 D1 INP TAIL VDD sg13_lv_pmos w=40u l=2.5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u   $ 100 um2 for offset, wide for headroom at 1.08 V
+XM2 OUT INN TAIL VDD sg13_lv_pmos w=40u l=2.5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u  $ 100 um2 for offset, wide for headroom at 1.08 V
 
-* Mirror load
-XM3 MIR MIR VDD VDD sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u      $ 64 um2 for offset, sources the 10 uA acquisition current
-XM4 OUT MIR VDD VDD sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u      $ 64 um2 for offset, sources the 10 uA acquisition current
+* Cascoded NMOS mirror
+* The cascodes hold both mirror drains at the diode's gate voltage, and the long devices keep
+* that above 0.2 V, so neither mirror device runs in triode at any corner.
+XM3C D1 D1 G3 VSS sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ diode cascode, puts D1 near VTH
+XM4C OUT D1 S4 VSS sg13_lv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ holds S4 at G3
+XM3 G3 G3 VSS VSS sg13_lv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ 40 um2, long for a 0.2 V gate voltage
+XM4 S4 G3 VSS VSS sg13_lv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ 40 um2, long for a 0.2 V gate voltage
 
 * Normal tail
-XM5 TAIL VBN VSS VSS sg13_lv_nmos w=0.5u l=45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ about 50 nA, tau 1.5 to 6.9 us on 10 pF over the corners
+* Each mirror step has equal lengths, so the tail follows IBIAS at every corner.
+XMA PB VBN VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      $ about 1.3 uA off the 4/2 um reference
+XMB PB PB VDD VDD sg13_lv_pmos w=12u l=4u ng=12 as=4.08p ad=4.08p ps=24.68u pd=24.68u      $ 1 um fingers like XMT
+XMT TAIL PB VDD VDD sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ 1/12 of XMB, about 110 nA for 8 us
 
-* Acquisition tail
-XM7 TAIL ACQ FAST VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ acquisition switch, above the source so FAST never floats
-XM6 FAST VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       $ 10 uA while ACQ is high
+* Acquisition follower
+* It runs only while ACQ is high. Its output switch opens with ACQ low, because its idle pair
+* would otherwise pass nanoamperes into OUT at fast_hot. The pull-ups hold FO and FT at VDD
+* while idle, because with them floating the averager bench found no operating point at
+* slow_cold.
+XF1 FM INP FT VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u         $ narrow for a 0.4 V gate voltage at 5 uA
+XF2 FO INN FT VSS sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u         $ narrow for a 0.4 V gate voltage at 5 uA
+XF3 FM FM VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ puts FM near VTH at 1.2 V
+XF4 FO FM VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ puts FM near VTH at 1.2 V
+XFX FO ACQ OUT VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ output switch
+XFU FO ACQ VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ idle pull-up
+XFV FT ACQ VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ idle pull-up
+XF7 FT ACQ FS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ tail switch, above the source so FS never floats
+XF6 FS VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        $ 10 uA while ACQ is high
 .ends ota5t_acquire

@@ -3,8 +3,8 @@
 
 * Edge flip-flops
 * REF and FB clock identical cells directly, so no gate delay needs matching.
-XUP UP REF ARM RESETB VDD VSS sg13g2_dfrbpq_1
-XDN DN FB VDD RESETB VDD VSS sg13g2_dfrbpq_1
+XUP UP UPB REF ARM RESETB VDD VSS flip_flop_reset
+XDN DN DNB FB VDD RESETB VDD VSS flip_flop_reset
 
 * Clear on both high, and hold clear while the loop is off
 XRI RST RSTN VDD VSS sg13g2_inv_1

@@ -8,7 +8,7 @@
 * switching on every REF edge. PASS rises just after the gated clock does, so the
 * clock only falls then, which the flip-flop does not act on.
 XCKG REFB REF PASS VDD VSS sg13g2_nor2_1
-XARM PASS REFB DLL_EN DLL_EN VDD VSS sg13g2_dfrbpq_1
+XARM PASS PASSB REFB DLL_EN DLL_EN VDD VSS flip_flop_reset
 
 * Wire loads
 XCW1 PASS VSS cparasitic c=2f

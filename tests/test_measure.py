@@ -8,6 +8,8 @@ import numpy as np
 import pytest
 
 from kilar import measure, stimulus
+from kilar import guards
+from test_guards import guard_waveform
 
 NS = 1e-9
 US = 1e-6
@@ -105,6 +107,18 @@ def write_front_end(folder, errors_by_phase, **options):
     for phase, errors in enumerate(errors_by_phase):
         waveform = front_end_waveform(phase, errors, **options)
         write_dat(folder / f"front_end_phase{phase}.dat", waveform, measure.FRONT_END_COLUMNS)
+
+
+def write_receiver(folder, name, waveform, columns=measure.RECEIVER_COLUMNS):
+    """Write a receiver run with guarded nodes whose windows hold every line edge."""
+    clocks = {clock: list(zip(waveform["time"], waveform[clock]))
+              for clock in ("ref", "fb", "t16", "t20")}
+    guarded = guard_waveform(clocks, end=waveform["time"][-1])
+    merged = dict(guarded)
+    for column in columns[1:]:
+        merged[column] = np.interp(guarded["time"], waveform["time"], waveform[column])
+    write_dat(folder / name, merged, list(columns) + [column for column in guards.GUARD_COLUMNS
+                                                      if column not in columns])
 
 
 def run_main(monkeypatch, capsys, folder, *argv):
@@ -223,7 +237,7 @@ def test_levels_are_read_before_a_simultaneous_change():
 def test_receiver_figures_with_lagging_feedback(tmp_path, monkeypatch, capsys, prbs103):
     period, bits = prbs103
     waveform = receiver_waveform([600, 998, 900, 1010], 1003, bits, period)
-    write_dat(tmp_path / "receiver.dat", waveform, measure.RECEIVER_COLUMNS)
+    write_receiver(tmp_path, "receiver.dat", waveform)
     code, out, err = run_main(monkeypatch, capsys, tmp_path, "receiver", BITS_103)
     assert code == 0, err
     figures = figures_of(out)
@@ -274,7 +288,7 @@ def test_receiver_without_lock_fails(tmp_path, monkeypatch, capsys, prbs103):
     period, bits = prbs103
     delays = [600 + 4 * n for n in range(92)]
     waveform = receiver_waveform(delays, 1000, bits, period)
-    write_dat(tmp_path / "receiver.dat", waveform, measure.RECEIVER_COLUMNS)
+    write_receiver(tmp_path, "receiver.dat", waveform)
     code, out, err = run_main(monkeypatch, capsys, tmp_path, "receiver", BITS_103)
     assert code != 0 and out == ""
     assert "no lock" in err
@@ -283,7 +297,7 @@ def test_receiver_without_lock_fails(tmp_path, monkeypatch, capsys, prbs103):
 def test_receiver_fast_decodes_from_preset_lock(tmp_path, monkeypatch, capsys):
     period, bits = measure.read_bits(BITS_FAST)
     waveform = receiver_waveform([], 801, bits, period, first_bit=0, ramp=0)
-    write_dat(tmp_path / "receiver_fast.dat", waveform, measure.RECEIVER_COLUMNS)
+    write_receiver(tmp_path, "receiver_fast.dat", waveform)
     code, out, err = run_main(monkeypatch, capsys, tmp_path, "receiver_fast", BITS_FAST)
     assert code == 0, err
     assert figures_of(out) == {"bit_errors": 0, "bits_checked": 40}
@@ -324,6 +338,56 @@ def test_front_end_worst_over_phases_and_pulses():
     assert figures["dcd_mean_ns"] == pytest.approx((35 * 4.0 - 9.0) / 36, abs=0.01)
 
 
+def test_front_end_phase_spread_and_worst_phase():
+    starts, widths, measured = measure.read_pattern(PATTERN)
+    errors = [[2.0] * 12, [6.0] * 12, [-3.0] * 12, [1.0] * 12]
+    errors[3][9] = -8.0
+    waveforms = [front_end_waveform(phase, errors[phase]) for phase in range(4)]
+    figures = measure.front_end_figures(waveforms, starts, widths, measured)
+    assert figures["dcd_ns"] == pytest.approx(-8.0, abs=0.01)
+    assert figures["phase_spread_ns"] == pytest.approx(9.0, abs=0.01)
+    assert figures["worst_phase_deg"] == 270
+
+
+def test_front_end_figures_are_printed(tmp_path, monkeypatch, capsys):
+    write_front_end(tmp_path, [[3.0] * 12, [-5.0] * 12, [3.0] * 12, [3.0] * 12])
+    code, out, err = run_main(monkeypatch, capsys, tmp_path, "front_end", PATTERN)
+    assert code == 0, err
+    figures = figures_of(out)
+    assert figures["phase_spread_ns"] == pytest.approx(8.0, abs=0.01)
+    assert figures["worst_phase_deg"] == 90
+
+
+@pytest.mark.parametrize("errors, spread", [
+    ([[1.0, 3.0], [-4.0]], 6.0),
+    ([[-4.0], [1.0, 3.0]], 6.0),
+    ([[5.0], [5.0], [5.0]], 0.0),
+])
+def test_phase_spread_is_between_phase_means(errors, spread):
+    assert measure.phase_spread(errors) == pytest.approx(spread)
+
+
+@pytest.mark.parametrize("errors", [[[1.0, 2.0]], [[1.0], []], []])
+def test_phase_spread_without_two_phases_fails(errors):
+    with pytest.raises(measure.MeasureError):
+        measure.phase_spread(errors)
+
+
+@pytest.mark.parametrize("errors, expected", [
+    ([[1.0, -7.0], [5.0]], 0),
+    ([[5.0], [1.0, -7.0]], 1),
+    ([[2.0], [-2.0], [9.0], [3.0]], 2),
+    ([[4.0], [-4.0]], 0),
+])
+def test_worst_phase_holds_the_worst_signed_error(errors, expected):
+    assert measure.worst_phase(errors) == expected
+
+
+def test_worst_phase_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_phase([[], []])
+
+
 def test_front_end_unsettled_threshold_fails(tmp_path, monkeypatch, capsys):
     write_front_end(tmp_path, [[0.0] * 12] * 4, drift_mv=5.0)
     code, out, err = run_main(monkeypatch, capsys, tmp_path, "front_end", PATTERN)
@@ -352,7 +416,7 @@ def test_front_end_missing_pulse_fails(tmp_path, monkeypatch, capsys):
 def test_truncated_receiver_waveform_fails(tmp_path, monkeypatch, capsys, prbs103):
     period, bits = prbs103
     waveform = receiver_waveform([600, 998, 900, 1010], 1003, bits, period, end=60 * US)
-    write_dat(tmp_path / "receiver.dat", waveform, measure.RECEIVER_COLUMNS)
+    write_receiver(tmp_path, "receiver.dat", waveform)
     code, out, err = run_main(monkeypatch, capsys, tmp_path, "receiver", BITS_103)
     assert code != 0 and out == ""
     assert "needed" in err
@@ -373,7 +437,7 @@ def test_damaged_receiver_file_fails(tmp_path, monkeypatch, capsys, prbs103, dam
     columns = list(measure.RECEIVER_COLUMNS)
     if damage == "missing_column":
         columns.remove("rclk")
-    write_dat(path, waveform, columns)
+    write_receiver(tmp_path, "receiver.dat", waveform, columns)
     lines = path.read_text().splitlines()
     middle = len(lines) // 2
     if damage == "garbled":
@@ -433,7 +497,8 @@ def test_command_line_prints_figures_and_fails_cleanly(tmp_path):
     result = subprocess.run(command, cwd=stimulus.PROJECT_ROOT, env=environment,
                             capture_output=True, text=True, check=False)
     assert result.returncode == 0, result.stderr
-    assert result.stdout == "dcd_ns = 7.0000\ndcd_mean_ns = 7.0000\n"
+    assert result.stdout == ("dcd_ns = 7.0000\ndcd_mean_ns = 7.0000\n"
+                             "phase_spread_ns = 0.0000\nworst_phase_deg = 0\n")
 
     (tmp_path / "front_end_phase2.dat").unlink()
     result = subprocess.run(command + [str(PATTERN)], cwd=stimulus.PROJECT_ROOT,
