@@ -63,8 +63,9 @@ let guard_t36 = v(xrx.xline.xs36.slow)
 let guard_pwm = v(xrx.xfe.xcmp.stage)
 let line_low_v = line_low * v(vdd)
 let line_high_v = line_high * v(vdd)
-let stage_low_v = stage_low * v(vdd)
-let stage_high_v = stage_high * v(vdd)
+let stage_on = v(xrx.xsw.passb) gt (0.5 * v(vdd))
+let stage_low_v = stage_low * v(vdd) * stage_on
+let stage_high_v = stage_high * v(vdd) * stage_on
 let sequencer_clock = v(xrx.xseq.pwmb)
 let counter_bit0 = v(xrx.xseq.qb0)
 let counter_bit1 = v(xrx.xseq.qb1)

@@ -4,21 +4,25 @@
 * The kit's PSP stops the run with "Timestep too small" when one long step enters a
 * flip-flop's edge, so each ramp ahead of a flip-flop clock bounds the step while it
 * crosses its window: the timing nodes of the entry stage that makes REF and of the
-* tap stages, and the comparator's second stage ahead of PWM and the sequencer.
-.param line_low = 0.3 line_high = 0.7 stage_low = 0.1 stage_high = 0.9
+* tap stages, and the comparator's second stage ahead of PWM and the sequencer. Once
+* PASS is high no flip-flop takes PWM or DLL_EN as its clock or reset, so the comparator's
+* guard is off.
+.param line_low = 0.4 line_high = 0.6 stage_low = 0.25 stage_high = 0.75
 .csparam line_low = {line_low}
 .csparam line_high = {line_high}
 .csparam stage_low = {stage_low}
 .csparam stage_high = {stage_high}
-NREF xrx.xline.xe2.slow line_guard
-NT16 xrx.xline.xs16.slow line_guard
-NT20 xrx.xline.xs20.slow line_guard
-NT36 xrx.xline.xs36.slow line_guard
-NPWM xrx.xfe.xcmp.stage stage_guard
-.model line_guard step_guard vlo={line_low * vdd} vhi={line_high * vdd} hmax=0.2n
-.model stage_guard step_guard vlo={stage_low * vdd} vhi={stage_high * vdd} hmax=0.2n
+NREF xrx.xline.xe2.slow vdd line_guard
+NT16 xrx.xline.xs16.slow vdd line_guard
+NT20 xrx.xline.xs20.slow vdd line_guard
+NT36 xrx.xline.xs36.slow vdd line_guard
+NPWM xrx.xfe.xcmp.stage xrx.xsw.passb stage_guard
+.model line_guard step_guard vlo={line_low * vdd} vhi={line_high * vdd} von={0.5 * vdd}
++ hmax=0.2n
+.model stage_guard step_guard vlo={stage_low * vdd} vhi={stage_high * vdd} von={0.5 * vdd}
++ hmax=0.2n
 
 * Keep the guarded nodes and the flip-flop clocks
 .save v(xrx.xline.xe2.slow) v(xrx.xline.xs16.slow) v(xrx.xline.xs20.slow)
 + v(xrx.xline.xs36.slow) v(xrx.xfe.xcmp.stage) v(xrx.xseq.pwmb) v(xrx.xseq.qb0)
-+ v(xrx.xseq.qb1) v(xrx.xsw.refb) v(xrx.xpd.resetb)
++ v(xrx.xseq.qb1) v(xrx.xsw.refb) v(xrx.xpd.resetb) v(xrx.xsw.passb)

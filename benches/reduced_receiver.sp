@@ -35,8 +35,8 @@ XGATE linein pwm dll_en vdd 0 sg13g2_and2_1
 XCW1 pwm 0 cparasitic c=15f
 
 * Step guard on the comparator's second stage
-NSTAGE xfe.xcmp.stage guard
-.model guard step_guard vlo={0.25 * vdd} vhi={0.75 * vdd} hmax={guarded > 0 ? 0.2n : 1}
+NSTAGE xfe.xcmp.stage vdd guard
+.model guard step_guard vlo={0.1 * vdd} vhi={0.9 * vdd} von={0.5 * vdd} hmax={guarded > 0 ? 0.2n : 1}
 
 .save v(pwm) v(acq) v(dll_en) v(vdd) v(xfe.xcmp.stage) v(xseq.pwmb) v(xseq.qb0) v(xseq.qb1) v(xseq.q2)
 

@@ -16,8 +16,8 @@ XFF q qb clockb qb vdd vdd 0 flip_flop_reset
 XLOAD qload q vdd 0 sg13g2_inv_1
 
 * Step guard on the clock ramp
-NGUARD clock guard
-.model guard step_guard vlo={0.25 * vdd} vhi={0.75 * vdd} hmax={guarded > 0 ? 0.2n : 1}
+NGUARD clock vdd guard
+.model guard step_guard vlo={0.25 * vdd} vhi={0.75 * vdd} von={0.5 * vdd} hmax={guarded > 0 ? 0.2n : 1}
 
 .save v(q) v(clock) v(vdd)
 

@@ -163,6 +163,87 @@ These come from the second reading of the first cut in the plan review.
      - The layout fault is a swapped net: the first OTA of the drawn low-pass has its two inputs swapped, in the analog configuration with ``build = "make layout"`` and ``fails = "lvs"``. The comparator is not drawn yet.
      - the fault run of ``signoff/front_end.toml``
 
+Findings on the corners work
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R17
+     - The only setting known to finish the receiver (chgtol 1e-15) cost 930 to 990 million MOS evaluations a run, beyond what CI can give, and ten kit flip-flops of 32 to 34 MOS were half of the receiver's 671 MOS.
+     - blocks every receiver row in CI
+     - A Verilog-A step guard of no current, compiled by ``make guards`` and loaded by the configuration, bounds the step to 0.2 ns while the timing node of the entry stage that makes REF, of stages 16, 20 and 36, or the comparator's second stage crosses its window, given as a fraction of VDD. The guards sit in the receiver benches only. The post script fails a run when a guarded node does not span its window or a flip-flop clock or reset edge falls outside every window, the sequencer's ripple-clocked flip-flops included. Ten hand-written static flip-flops of 18 and 22 MOS replace the kit cells, so the receiver has 568 MOS (572 with the bench's loads).
+     - ``receiver`` and ``receiver_fast`` in CI with rusage; the one-flip-flop deck (``toggle``) and the reduced deck in the design-failure notes; ``kilar.guards`` tests
+   * - R18
+     - With the averager follower's +4 to +23 mV offset, every sliced pulse came out wider than sent by up to 85 ns at fast_hot, where the receiver decoded 17 errors in 60.
+     - blocks decode at fast_hot and duty_cycle_distortion
+     - The follower has a PMOS pair into a cascoded NMOS mirror of long devices, so no pair or mirror device runs in triode, and its tail is mirrored at equal lengths. Its offset is under 0.05 mV and its time constant 6.5 to 10.4 us at every corner and supply end. The front end's width error without mismatch is +10.0, -12.1 and +11.7 ns at typical, slow_cold and fast_hot, set now by the averaging threshold on an asymmetric envelope (not met).
+     - ``averager`` rows averager_offset and averager_tau; ``front_end`` rows width_error_nominal and carrier_phase_spread; ``receiver`` at every corner, keyed at the front end's worst carrier phase
+
+Review of the flip-flop change
+------------------------------
+
+The hand-written flip-flops were read and run against the receiver's clocks by a reviewer with no part in them, before they replaced the kit cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - case
+     - failing case
+     - disposition
+     - test or run
+   * - 1
+     - At the guarded runs' iteration counts of the kit-cell netlist (916,283 to 942,786), 557 MOS still give 510 to 525 million MOS evaluations against 500 million, and receiver_fast 336 million against 300 million.
+     - Measured again on the new netlist; see the README's cost table.
+     - ``receiver`` and ``receiver_fast`` rusage in CI
+   * - 2
+     - The cells' bench clocks them with 1 ns edges, while the line's taps rise in 6 to 9 ns, so the published setup and aperture do not describe the receiver's edges.
+     - The cells clocked by taps sample data that hold still for tens of ns around the edge (REF, ARM, VDD and BIT), and no toggle or shift pair is tap-clocked, so nothing fails. The cells' comment now gives the tap ramps. A bench case clocked through a delay stage is not built.
+     - reviewer's phase-detector deck with REF and FB through real stages at four corners
+   * - 3
+     - receiver_fast preset only the slaves, so its state held only because the operating point put the counter's last clock low.
+     - The preset now also holds that clock low and the two masters at their state.
+     - ``receiver_fast`` at typical
+
+Cases of the second reading of the corners review
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - case
+     - failing case
+     - disposition
+     - test or run
+   * - 1
+     - Removing the averager's offset leaves the carrier-phase term, the receiver keys only one phase, the averager's 1.5 us time constant at fast_hot lets VTH follow the pattern, and the follower's offset moves with VDD.
+     - The front-end bench prints the spread over four phases and its worst phase. The receiver benches key the carrier at 270 deg, the worst phase at typical and fast_hot. Tau is 6.5 to 10.4 us, and the offset row runs at 1.08 and 1.32 V at every corner.
+     - project rows averager_offset, averager_tau, width_error_nominal and carrier_phase_spread
+   * - 2
+     - Ripple-clocked sequencer flip-flops switch on edges that no guard window covers, the comparator's window after its trip shrinks at 1.32 V, and a renamed net leaves a guard watching a floating node.
+     - The comparator's guard window is 0.1 to 0.9 of VDD, and the post script checks every flip-flop clock and reset edge against the windows (the counter's ripple clocks included) and fails a run whose guarded node does not span its window.
+     - ``receiver`` at every corner in CI (kilar.guards); reduced deck at the crossings
+   * - 3
+     - signoff queued receiver_fast 49th, so the CI timeline reached about 104 minutes.
+     - The lock's reordered rows are copied, so receiver_fast starts with the receivers. The timeline is read from the CI log.
+     - README run-time table
+   * - 4
+     - The model fault planned on max_delay at slow_cold no longer catches a line stage's timing capacitor.
+     - Taken with the model, which is not built yet: a project row from R6's window at both supply ends will catch it.
+     - pending row ``fault_circuit_model``, with the model's issue
+   * - 5
+     - Hand-written flip-flops remove the kit cells' internal nodes that receiver_fast presets.
+     - The change was reviewed before the swap (above), and receiver_fast presets the new cells' storage nodes.
+     - ``receiver_fast`` at typical
+
 Departures from the plan
 ------------------------
 

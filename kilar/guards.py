@@ -14,8 +14,8 @@ GUARDS = {
 }
 
 # Flip-flop clocks and resets, each edge of which must fall inside a window
-CLOCKS = ["ref", "fb", "t16", "t20", "pwm", "sequencer_clock", "counter_bit0",
-          "counter_bit1", "swallower_clock", "detector_reset"]
+CLOCKS = ["ref", "fb", "t16", "t20", "sequencer_clock", "counter_bit0", "counter_bit1",
+          "swallower_clock", "detector_reset"]
 
 GUARD_COLUMNS = (["time", "vdd"] + list(GUARDS)
                  + sorted({column for window in GUARDS.values() for column in window})
@@ -32,15 +32,25 @@ def settled(waveform):
     return mask
 
 
-def check_spans(waveform):
-    """Raise unless every guarded node swings through its whole window."""
+def check_spans(waveform, idle=()):
+    """Raise unless every guarded node swings through its whole window while it is open.
+
+    A window is open where its low edge lies below its high edge; a bench closes it
+    (both edges at 0 V) while its guard is disabled. Only the guards named in idle may
+    stay closed for the whole run.
+    """
     mask = settled(waveform)
     if not mask.any():
         raise MeasureError("the supply never settles")
     for name, (low, high) in GUARDS.items():
-        node = waveform[name][mask]
-        bottom = float(np.max(waveform[low][mask]))
-        top = float(np.min(waveform[high][mask]))
+        open_ = mask & (waveform[low] < waveform[high])
+        if not open_.any():
+            if name in idle:
+                continue
+            raise MeasureError(f"{name} is never enabled")
+        node = waveform[name][open_]
+        bottom = float(np.max(waveform[low][open_]))
+        top = float(np.min(waveform[high][open_]))
         if node.min() >= bottom or node.max() <= top:
             raise MeasureError(f"{name} swings {node.min():.3f} to {node.max():.3f} V and does "
                                f"not span its window {bottom:.3f} to {top:.3f} V")
@@ -68,10 +78,10 @@ def unguarded_edges(waveform):
     return sorted(missed, key=lambda item: item[1])
 
 
-def check_guards(path):
+def check_guards(path, idle=()):
     """Check a run's guards and return the number of clock edges checked."""
     waveform = read_waveform(path, GUARD_COLUMNS)
-    check_spans(waveform)
+    check_spans(waveform, idle)
     missed = unguarded_edges(waveform)
     if missed:
         listed = ", ".join(f"{clock} at {when * 1e9:.1f} ns" for clock, when in missed[:5])

@@ -418,10 +418,10 @@ def run_folder():
     return Path(folder)
 
 
-def check_guards(path):
+def check_guards(path, idle=()):
     """Fail a receiver run whose step guards missed a flip-flop clock edge."""
     from kilar import guards
-    checked = guards.check_guards(path)
+    checked = guards.check_guards(path, idle)
     print(f"measure: {checked} flip-flop clock edges inside a guard window", file=sys.stderr)
 
 
@@ -440,7 +440,8 @@ def measure(bench, case):
         period, bits = read_bits(case)
         waveform = read_waveform(folder / "receiver_fast.dat", RECEIVER_COLUMNS)
         figures = receiver_fast_figures(waveform, period, bits, 40)
-        check_guards(folder / "receiver_fast.dat")
+        # The sequencer is preset frozen, so the comparator's guard never opens
+        check_guards(folder / "receiver_fast.dat", idle=("guard_pwm",))
         return figures
     if bench == "front_end":
         starts, widths, measured = read_pattern(case)

@@ -78,7 +78,7 @@ def write_guards(path, waveform):
 END = 20 * US
 CLOCKS = {"ref": clock_corners([2 * US, 3 * US, 4 * US], END),
           "t16": clock_corners([2.444 * US, 3.444 * US], END),
-          "pwm": clock_corners([2.1 * US, 3.1 * US], END)}
+          "sequencer_clock": clock_corners([2.1 * US, 3.1 * US], END)}
 
 
 def test_every_edge_inside_a_window_passes(tmp_path):
@@ -90,7 +90,7 @@ def test_every_edge_inside_a_window_passes(tmp_path):
 def test_edge_outside_every_window_is_named(tmp_path):
     waveform = guard_waveform(CLOCKS, guarded=["ref", "t16"])
     missed = guards.unguarded_edges(waveform)
-    assert [clock for clock, _ in missed] == ["pwm"] * 4
+    assert [clock for clock, _ in missed] == ["sequencer_clock"] * 4
     assert missed[0][1] == pytest.approx(2.1 * US, abs=1 * NS)
     write_guards(tmp_path / "receiver.dat", waveform)
     with pytest.raises(measure.MeasureError, match="4 flip-flop clock edges outside"):
@@ -136,3 +136,26 @@ def test_damaged_guard_file_fails(tmp_path, damage):
         path.write_text("\n".join(lines) + "\n")
     with pytest.raises(measure.MeasureError):
         guards.check_guards(path)
+
+
+def test_closed_window_holds_no_edge():
+    # Leave only the comparator's window, and close it after 2.5 us as the benches do
+    # once DLL_EN is high
+    waveform = guard_waveform({"sequencer_clock": CLOCKS["sequencer_clock"]})
+    for column in ("line_low_v", "line_high_v"):
+        waveform[column] = np.zeros(len(waveform["time"]))
+    closed = waveform["time"] > 2.5 * US
+    for column in ("stage_low_v", "stage_high_v"):
+        waveform[column] = np.where(closed, 0.0, waveform[column])
+    missed = guards.unguarded_edges(waveform)
+    assert [clock for clock, _ in missed] == ["sequencer_clock"] * 2
+    assert [when for _, when in missed] == pytest.approx([3.1 * US, 3.3 * US], abs=1 * NS)
+
+
+def test_guard_never_enabled_fails_unless_idle():
+    waveform = guard_waveform(CLOCKS)
+    for column in ("stage_low_v", "stage_high_v"):
+        waveform[column] = np.zeros(len(waveform["time"]))
+    with pytest.raises(measure.MeasureError, match="guard_pwm is never enabled"):
+        guards.check_spans(waveform)
+    guards.check_spans(waveform, idle=("guard_pwm",))
