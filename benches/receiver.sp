@@ -39,13 +39,18 @@ XLOAD2 rclk_load rclk vdd 0 sg13g2_inv_1
 
 .include receiver_guards.sp
 
+* Maximum step away from the guarded edges
+* A run at another value, outside CI, shows that the decoded bits do not follow it.
+.param maxstep = 2n
+.csparam maxstep = {maxstep}
+
 .save v(xrx.ref) v(xrx.fb) v(xrx.t16) v(xrx.t20) v(dout) v(rclk) v(vdd) i(VDD)
 + v(xrx.pwm) v(xrx.vctrl)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 103u 0 2n
+tran 1n 103u 0 $&maxstep
 rusage all > rusage.txt
 let ref = v(xrx.ref)
 let fb = v(xrx.fb)

@@ -39,14 +39,16 @@ XLOAD2 rclk_load rclk vdd 0 sg13g2_inv_1
 
 * Preset the state after start-up
 * The slaves of the sequencer's last two flip-flops and of the swallower hold a one, so ACQ
-* is low and the loop is enabled, and the counter's last clock is low, so those slaves stay
-* closed and their masters follow a one. VCTRL starts near an 800 ns line delay and the
+* is low and the loop is enabled. The counter's second flip-flop is preset in master and
+* slave with QB1 low, so the clock of the last two stays low from the first instant (a
+* preset of QB1 alone let it rise 0.1 ns in), those slaves stay closed and their masters
+* hold a one. VCTRL starts near an 800 ns line delay and the
 * threshold at its settled value, so the loop only trims the delay. The comparator's
 * latch is preset with PWM low, because with hysteresis it has two DC states and the
 * operating point at full supply is not found without it.
 .ic v(xrx.xseq.xen.slave)=0 v(xrx.xseq.dll_enb)=0 v(xrx.xseq.xacq.slave)=0 v(xrx.acq)=0
 + v(xrx.xsw.xarm.slave)=0 v(xrx.xsw.passb)=0 v(xrx.xseq.qb1)=0 v(xrx.xseq.xen.masterb)=0
-+ v(xrx.xseq.xacq.masterb)=0
++ v(xrx.xseq.xacq.masterb)=0 v(xrx.xseq.xc1.slave)=0 v(xrx.xseq.xc1.masterb)=0
 + v(xrx.vctrl)=0.55 v(xrx.xfe.vth)=0.60 v(xrx.xfe.xavg.avg)=0.60
 + v(xrx.xfe.xcmp.a)={vdd} v(xrx.xfe.xcmp.b)=0.54 v(xrx.xfe.xcmp.stage)={vdd} v(xrx.pwm)=0
 
@@ -56,7 +58,7 @@ XLOAD2 rclk_load rclk vdd 0 sg13g2_inv_1
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 51.2u 0 2n
+tran 1n 43.2u 0 2n
 rusage all > rusage.txt
 let ref = v(xrx.ref)
 let fb = v(xrx.fb)

@@ -36,7 +36,12 @@ XCW1 pwm 0 cparasitic c=15f
 
 * Step guard on the comparator's second stage
 NSTAGE xfe.xcmp.stage vdd guard
-.model guard step_guard vlo={0.1 * vdd} vhi={0.9 * vdd} von={0.5 * vdd} hmax={guarded > 0 ? 0.2n : 1}
+* Its window is the receiver bench's, so the same edges are bounded.
+.param stage_low = 0.1 stage_high = 0.9
+.csparam stage_low = {stage_low}
+.csparam stage_high = {stage_high}
+.model guard step_guard vlo={stage_low * vdd} vhi={stage_high * vdd} von={0.5 * vdd}
++ hmax={guarded > 0 ? 0.2n : 1}
 
 .save v(pwm) v(acq) v(dll_en) v(vdd) v(xfe.xcmp.stage) v(xseq.pwmb) v(xseq.qb0) v(xseq.qb1) v(xseq.q2)
 
@@ -52,11 +57,14 @@ let acq_us = acq_fall * 1e6
 let enable_us = enable_rise * 1e6
 echo "acq_fall_us = $&acq_us"
 echo "dll_en_rise_us = $&enable_us"
-let stage = v(xfe.xcmp.stage)
-let pwmb = v(xseq.pwmb)
-let qb0 = v(xseq.qb0)
-let qb1 = v(xseq.qb1)
+let guard_pwm = v(xfe.xcmp.stage)
+let stage_low_v = stage_low * v(vdd)
+let stage_high_v = stage_high * v(vdd)
+let sequencer_clock = v(xseq.pwmb)
+let counter_bit0 = v(xseq.qb0)
+let counter_bit1 = v(xseq.qb1)
 let q2 = v(xseq.q2)
-wrdata reduced_receiver.dat stage pwm pwmb qb0 qb1 q2 acq dll_en vdd
+wrdata reduced_receiver.dat guard_pwm stage_low_v stage_high_v pwm sequencer_clock
++ counter_bit0 counter_bit1 q2 acq dll_en vdd
 .endc
 .end

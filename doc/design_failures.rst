@@ -220,6 +220,101 @@ Whole receiver runs with chgtol 1e-15 were run outside CI on the netlist of comm
 
 So chgtol 1e-15 holds over whole runs where the landed options stopped at 45.8, 8.4 and 22.4 us, and the circuit meets decode, lock_time, no_harmonic_lock, phase_error and supply_current there. It is not landed because the runs cost about 1.45 million Newton iterations, as the cost bound above predicted, which is about 80 minutes a corner at 3.4 ms an iteration on an unloaded machine and two and a half hours with the machine shared, against 40 minutes in the plan.
 
+Step guards in place of a tighter tolerance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+(R17) The receiver benches bound the step only where a flip-flop switches. A Verilog-A device of one terminal and no current (``benches/step_guard.va``, compiled by ``make guards`` with OpenVAF into ``build/osdi/``) calls ``$bound_step`` while its node lies inside a window given as fractions of VDD and its enable node is above VDD/2. The guards sit on the timing nodes of the entry stage that makes REF and of stages 16, 20 and 36 (window 0.4 to 0.6 of VDD), and on the comparator's second stage ahead of PWM and the sequencer (0.1 to 0.9 of VDD, enabled until the swallower arms, after which no flip-flop takes PWM or DLL_EN as clock or reset). The measurement fails a run when a guarded node does not span its open window, when a guard never opens, or when a flip-flop clock or reset edge falls outside every open window. No product subcircuit holds a guard.
+
+The one-flip-flop deck (``toggle`` in ``crossings/kilar.toml``: the hand-written flip-flop with reset wired as a toggle behind a kit inverter, clocked at 1 MHz by a smooth tanh source, 60 us), at the three corners and at ss/0 C/1.32 V and ff/70 C/1.08 V, each at maximum steps of 1.7, 2.0, 2.3 and 3.0 ns, landed options (``signoff sim`` of this commit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - guard
+     - stops with "Timestep too small"
+     - finished runs that counted right (29th rising Q edge at 57.45 us, or 56.45 us at the crossings)
+   * - none
+     - 10 of 20 (typical 2, slow_cold 3, fast_hot 1, ss/1.32 V 2, ff/1.08 V 2)
+     - 0 of 10: each toggled on extra clock edges
+   * - 0.2 ns, clock window 0.25 to 0.75 of VDD
+     - 0 of 20
+     - 20 of 20
+
+So the kit's PSP not only stops at a long step into a flip-flop's edge; at the landed options the runs that finish count wrong. The reduced receiver deck (bias, front end and sequencer, 40 us) with its guard on the comparator's second stage finished all 20 runs at the same five corners and at 1.9, 2.0, 2.1 and 2.3 ns, with ACQ falling on the 4th and DLL_EN rising on the 8th counted PWM edge in each and every counter clock edge inside the window; unguarded, its four runs at slow_cold finished as well, so with the hand-written flip-flops that deck no longer separates the settings and the one-flip-flop deck does.
+
+Whole receiver runs with the guards, hand-written flip-flops (568 MOS, 572 with the bench's loads), landed options (gear, reltol 1e-4, trtol 7), ``signoff sim`` of this commit's benches unless a row says otherwise, schematic with the extracted low-pass, three to eight simulations sharing the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, setting
+     - result
+     - Newton iterations
+     - accepted and rejected points
+   * - typical, line guards 0.2 ns, comparator window 0.25 to 0.75
+     - 0 errors in 60, lock at bit 23, 0.9996 periods, -0.45 ns, 78.6 uA
+     - 869,359
+     - 172,493 and 52,435
+   * - typical, the same with a 1.5 ns maximum step
+     - 0 errors, lock at bit 23, -0.44 ns
+     - 863,788
+     - 180,111 and 47,544
+   * - slow_cold, line guards 0.2 ns, comparator window 0.25 to 0.75
+     - 0 errors, lock at bit 27, -0.40 ns, 63.2 uA (read from the waveforms); the run failed its guard check, see below
+     - 877,230
+     - 175,854 and 51,127
+   * - fast_hot, line guards 0.2 ns
+     - stopped at 25.39 us at a rising REF edge, with 0.14 to 0.2 ns steps
+     - 164,694 to the stop
+     - 33,463 and 8,913
+   * - fast_hot, line guards 0.2 ns, 1.5 ns maximum step
+     - stopped at 85.94 us at a rising T20 edge, with 0.2 ns steps
+     - 698,834 to the stop
+     - 144,578 and 37,679
+   * - fast_hot, line guards 0.2 ns and chgtol 1e-15
+     - 0 errors, lock at bit 20, 0.9989 periods, -1.06 ns, 105.3 uA
+     - 1,357,965
+     - 276,713 and 116,913
+   * - fast_hot, line guards 0.1 ns
+     - 0 errors, lock at bit 20, 0.9989 periods, -1.11 ns, 105.4 uA
+     - 932,201
+     - 210,390 and 47,359
+   * - typical, line guards 0.1 ns
+     - 0 errors, lock at bit 23, 0.9996 periods, -0.44 ns, 78.6 uA
+     - 969,979
+     - 215,785 and 50,817
+   * - typical, line guards 0.1 ns, reltol 2e-4
+     - 0 errors, lock at bit 24, -0.48 ns
+     - 799,834
+     - 187,718 and 34,989
+   * - slow_cold, line guards 0.1 ns, reltol 2e-4
+     - 0 errors, lock at bit 28, -0.34 ns
+     - 790,217
+     - 183,254 and 36,364
+   * - fast_hot, line guards 0.1 ns, reltol 2e-4
+     - locked near bit 11, then lost lock at about 28 us with VCTRL at VDD and the line at its 612 ns minimum to the end
+     - 834,180
+     - 179,128 and 39,193
+
+With the hand-written flip-flops a bound of 0.2 ns no longer holds at fast_hot: both stops fell while a tap clocked its flip-flops with the steps already at the bound, so a short step alone does not keep Newton out of the state it cannot leave, and 0.1 ns on the line's guards is the setting that finishes every corner. The result does not follow the aid: at fast_hot the 0.1 ns guards and the 0.2 ns guards with chgtol 1e-15 decode the same 60 bits and lock at the same bit, with phase errors 0.05 ns apart, and at typical the 0.2 ns and 0.1 ns guards and a 1.5 ns maximum step decode the same bits and lock at bit 23 (with reltol 2e-4, at bit 24). Reltol 2e-4 was tried for cost, since it takes about a sixth off the iterations (799,834 against 969,979 at typical), and was dropped: the fast_hot run lost lock that every run at 1e-4 kept, so at that tolerance the result follows the aid.
+
+The cost stays above the budget. With 0.1 ns on the line's guards a receiver run costs 932,201 to 969,979 Newton iterations, 533 to 555 million MOS evaluations against 500 million. About 30% of the points at 0.2 ns, and 45% at 0.1 ns, lie inside a guard window: the timing node crosses 0.4 to 0.6 of VDD in 10 to 14 ns, so each tap edge costs 50 to 70 points at 0.2 ns and twice that at 0.1 ns. The tap edges fall where the timing node is at 0.43 to 0.56 of VDD over the three corners (0.46 to 0.54 at typical), so the window cannot shrink by much without leaving an edge outside it at some corner or supply end. Pending row ``receiver_cost``.
+
+Guard window missed the counter's gated clock at slow_cold
+----------------------------------------------------------
+
+With the comparator's window at 0.25 to 0.75 of VDD, the reduced deck at slow_cold and the whole receiver at slow_cold each failed their guard check on one counter clock edge (and in the receiver on the phase detector's reset 0.1 ns later). DLL_EN rises two flip-flop delays after the 8th falling PWM edge and takes the NOR-gated counter clock down with it, 1.5 ns after PWM, when the comparator's second stage had already passed 0.75 of VDD (0.79). The window is now 0.1 to 0.9 of VDD, with which all 20 reduced-deck runs at the five corners put every counter clock edge inside it. The comparator's guard is enabled only until the swallower arms, so the wider window costs only the start-up's edges.
+
+receiver_fast preset let the counter's last clock rise
+------------------------------------------------------
+
+receiver_fast preset QB1, the clock of the sequencer's last two flip-flops, at 0 V, but not the flip-flop that drives it, so QB1 rose to VDD in the first 0.3 ns and the guard check failed on that edge (a rising clock edge, at which the preset masters held the state). The counter's second flip-flop is now preset in master and slave with QB1 low.
+
+receiver_fast over its budget
+-----------------------------
+
+receiver_fast at typical with the 64-bit case cost 555,327 Newton iterations (318 million MOS evaluations against 300 million; 104,234 points accepted and 34,819 rejected). It locks near 10.0 us and checks 40 bits after lock. Cut to 56 bits (44.8 us) it cost 489,189 iterations (280 million) with 0.2 ns line guards, but 535,770 (306 million; 111,047 points accepted and 29,946 rejected) with the 0.1 ns that the receiver needs. In that run the 40th checked bit was clocked at 41.6 us, so the case is now 54 bits (43.2 us), which leaves two bits spare; the points of the same run up to 43.2 us give about 517,000 iterations (296 million). The README's cost table gives the count of the CI run.
+
 Sequencer counted an edge twice at reltol 1e-3
 ----------------------------------------------
 

@@ -178,7 +178,7 @@ Findings on the corners work
    * - R17
      - The only setting known to finish the receiver (chgtol 1e-15) cost 930 to 990 million MOS evaluations a run, beyond what CI can give, and ten kit flip-flops of 32 to 34 MOS were half of the receiver's 671 MOS.
      - blocks every receiver row in CI
-     - A Verilog-A step guard of no current, compiled by ``make guards`` and loaded by the configuration, bounds the step to 0.2 ns while the timing node of the entry stage that makes REF, of stages 16, 20 and 36, or the comparator's second stage crosses its window, given as a fraction of VDD. The guards sit in the receiver benches only. The post script fails a run when a guarded node does not span its window or a flip-flop clock or reset edge falls outside every window, the sequencer's ripple-clocked flip-flops included. Ten hand-written static flip-flops of 18 and 22 MOS replace the kit cells, so the receiver has 568 MOS (572 with the bench's loads).
+     - A Verilog-A step guard of no current, compiled by ``make guards`` and loaded by the configuration, bounds the step while the timing node of the entry stage that makes REF or of stages 16, 20 and 36 crosses 0.4 to 0.6 of VDD (0.1 ns), or while the comparator's second stage crosses 0.1 to 0.9 of VDD until the swallower arms (0.2 ns). A 0.2 ns bound on the line stopped the run at fast_hot with the new flip-flops; 0.1 ns finishes every corner. The guards sit in the receiver benches only. The post script fails a run when a guarded node does not span its window or a flip-flop clock or reset edge falls outside every window, the sequencer's ripple-clocked flip-flops included. Ten hand-written static flip-flops of 18 and 22 MOS replace the kit cells, so the receiver has 568 MOS (572 with the bench's loads). A run costs 533 to 555 million MOS evaluations, over the budget of 500 million (pending row ``receiver_cost``); reltol 2e-4 would meet it but lost lock at fast_hot.
      - ``receiver`` and ``receiver_fast`` in CI with rusage; the one-flip-flop deck (``toggle``) and the reduced deck in the design-failure notes; ``kilar.guards`` tests
    * - R18
      - With the averager follower's +4 to +23 mV offset, every sliced pulse came out wider than sent by up to 85 ns at fast_hot, where the receiver decoded 17 errors in 60.
@@ -201,7 +201,7 @@ The hand-written flip-flops were read and run against the receiver's clocks by a
      - test or run
    * - 1
      - At the guarded runs' iteration counts of the kit-cell netlist (916,283 to 942,786), 557 MOS still give 510 to 525 million MOS evaluations against 500 million, and receiver_fast 336 million against 300 million.
-     - Measured again on the new netlist; see the README's cost table.
+     - Measured again on the new netlist: 869,359 iterations at typical with 0.2 ns guards (497 million MOS evaluations), but 0.2 ns stopped at fast_hot, and the 0.1 ns that finishes costs 932,201 to 969,979 (533 to 555 million); not met, pending row ``receiver_cost``. receiver_fast, shortened to 56 bits, meets its 300 million; see the README's cost table.
      - ``receiver`` and ``receiver_fast`` rusage in CI
    * - 2
      - The cells' bench clocks them with 1 ns edges, while the line's taps rise in 6 to 9 ns, so the published setup and aperture do not describe the receiver's edges.
@@ -229,7 +229,7 @@ Cases of the second reading of the corners review
      - project rows averager_offset, averager_tau, width_error_nominal and carrier_phase_spread
    * - 2
      - Ripple-clocked sequencer flip-flops switch on edges that no guard window covers, the comparator's window after its trip shrinks at 1.32 V, and a renamed net leaves a guard watching a floating node.
-     - The comparator's guard window is 0.1 to 0.9 of VDD, and the post script checks every flip-flop clock and reset edge against the windows (the counter's ripple clocks included) and fails a run whose guarded node does not span its window.
+     - The comparator's guard window is 0.25 to 0.75 of VDD and is enabled while the swallower's PASSB is high, that is, until the swallower arms, after which no flip-flop takes PWM or DLL_EN as its clock or reset; the line's guards are 0.4 to 0.6 of VDD on the stages' timing nodes. The post script checks every flip-flop clock and reset edge against the open windows (the counter's ripple clocks QB0 and QB1 included, which switch within a few ns of the comparator's edge), and fails a run whose guarded node does not span its window while enabled, or whose guard never opens.
      - ``receiver`` at every corner in CI (kilar.guards); reduced deck at the crossings
    * - 3
      - signoff queued receiver_fast 49th, so the CI timeline reached about 104 minutes.

@@ -17,9 +17,19 @@ GUARDS = {
 CLOCKS = ["ref", "fb", "t16", "t20", "sequencer_clock", "counter_bit0", "counter_bit1",
           "swallower_clock", "detector_reset"]
 
-GUARD_COLUMNS = (["time", "vdd"] + list(GUARDS)
-                 + sorted({column for window in GUARDS.values() for column in window})
-                 + CLOCKS)
+# The reduced deck (bias, front end and sequencer) has the comparator's guard only
+SEQUENCER_GUARDS = {"guard_pwm": GUARDS["guard_pwm"]}
+SEQUENCER_CLOCKS = ["sequencer_clock", "counter_bit0", "counter_bit1"]
+
+
+def guard_columns(guards=GUARDS, clocks=CLOCKS):
+    """Return the columns that a guard check reads."""
+    return (["time", "vdd"] + list(guards)
+            + sorted({column for window in guards.values() for column in window})
+            + list(clocks))
+
+
+GUARD_COLUMNS = guard_columns()
 
 
 def settled(waveform):
@@ -32,7 +42,7 @@ def settled(waveform):
     return mask
 
 
-def check_spans(waveform, idle=()):
+def check_spans(waveform, idle=(), guards=GUARDS):
     """Raise unless every guarded node swings through its whole window while it is open.
 
     A window is open where its low edge lies below its high edge; a bench closes it
@@ -42,7 +52,7 @@ def check_spans(waveform, idle=()):
     mask = settled(waveform)
     if not mask.any():
         raise MeasureError("the supply never settles")
-    for name, (low, high) in GUARDS.items():
+    for name, (low, high) in guards.items():
         open_ = mask & (waveform[low] < waveform[high])
         if not open_.any():
             if name in idle:
@@ -56,37 +66,37 @@ def check_spans(waveform, idle=()):
                                f"not span its window {bottom:.3f} to {top:.3f} V")
 
 
-def inside_any(waveform, when):
+def inside_any(waveform, when, guards=GUARDS):
     """Return True if some guarded node lies inside its window at time when."""
     time = waveform["time"]
-    for name, (low, high) in GUARDS.items():
+    for name, (low, high) in guards.items():
         value = np.interp(when, time, waveform[name])
         if np.interp(when, time, waveform[low]) < value < np.interp(when, time, waveform[high]):
             return True
     return False
 
 
-def unguarded_edges(waveform):
+def unguarded_edges(waveform, guards=GUARDS, clocks=CLOCKS):
     """Return (clock, time) of every clock edge with no guarded node inside its window."""
     time, vdd = waveform["time"], waveform["vdd"]
     missed = []
-    for clock in CLOCKS:
+    for clock in clocks:
         for rising in (True, False):
             for when in edges(time, waveform[clock], vdd, rising=rising):
-                if not inside_any(waveform, when):
+                if not inside_any(waveform, when, guards):
                     missed.append((clock, float(when)))
     return sorted(missed, key=lambda item: item[1])
 
 
-def check_guards(path, idle=()):
+def check_guards(path, idle=(), guards=GUARDS, clocks=CLOCKS):
     """Check a run's guards and return the number of clock edges checked."""
-    waveform = read_waveform(path, GUARD_COLUMNS)
-    check_spans(waveform, idle)
-    missed = unguarded_edges(waveform)
+    waveform = read_waveform(path, guard_columns(guards, clocks))
+    check_spans(waveform, idle, guards)
+    missed = unguarded_edges(waveform, guards, clocks)
     if missed:
         listed = ", ".join(f"{clock} at {when * 1e9:.1f} ns" for clock, when in missed[:5])
         raise MeasureError(f"{len(missed)} flip-flop clock edges outside every guard window: "
                            f"{listed}")
     time, vdd = waveform["time"], waveform["vdd"]
     return sum(len(edges(time, waveform[clock], vdd, rising=rising))
-               for clock in CLOCKS for rising in (True, False))
+               for clock in clocks for rising in (True, False))

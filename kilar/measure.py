@@ -443,6 +443,13 @@ def measure(bench, case):
         # The sequencer is preset frozen, so the comparator's guard never opens
         check_guards(folder / "receiver_fast.dat", idle=("guard_pwm",))
         return figures
+    if bench == "reduced_receiver":
+        # The study deck of the start-up: only the sequencer's clocks and one guard
+        from kilar import guards
+        checked = guards.check_guards(folder / "reduced_receiver.dat",
+                                      guards=guards.SEQUENCER_GUARDS,
+                                      clocks=guards.SEQUENCER_CLOCKS)
+        return {"guarded_edges": checked}
     if bench == "front_end":
         starts, widths, measured = read_pattern(case)
         waveforms = [read_waveform(folder / f"front_end_phase{phase}.dat", FRONT_END_COLUMNS)

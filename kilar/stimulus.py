@@ -118,7 +118,10 @@ def front_end_case(period_ns=1000):
 def generated_files():
     """Return every generated file as {path relative to the root: text}."""
     files = {}
-    for name, count, period_ns in [("prbs7_103", 103, 1000), ("prbs7_fast", 64, 800)]:
+    # The fast case locks near its 13th bit (receiver_fast at typical, 10.0 us) and its 40th
+    # checked bit is clocked at 41.6 us, so 54 bits leave two spare within its budget of
+    # MOS evaluations.
+    for name, count, period_ns in [("prbs7_103", 103, 1000), ("prbs7_fast", 54, 800)]:
         fragment, bits = prbs_case(count, period_ns)
         files[f"tests/cases/{name}.sp"] = fragment
         files[f"tests/cases/{name}.bits"] = bits

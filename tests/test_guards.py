@@ -140,7 +140,7 @@ def test_damaged_guard_file_fails(tmp_path, damage):
 
 def test_closed_window_holds_no_edge():
     # Leave only the comparator's window, and close it after 2.5 us as the benches do
-    # once DLL_EN is high
+    # once PASS is high
     waveform = guard_waveform({"sequencer_clock": CLOCKS["sequencer_clock"]})
     for column in ("line_low_v", "line_high_v"):
         waveform[column] = np.zeros(len(waveform["time"]))
@@ -159,3 +159,24 @@ def test_guard_never_enabled_fails_unless_idle():
     with pytest.raises(measure.MeasureError, match="guard_pwm is never enabled"):
         guards.check_spans(waveform)
     guards.check_spans(waveform, idle=("guard_pwm",))
+
+
+def write_sequencer_guards(path, waveform):
+    """Write the columns of the reduced deck, which has the comparator's guard only."""
+    columns = guards.guard_columns(guards.SEQUENCER_GUARDS, guards.SEQUENCER_CLOCKS)
+    data = np.column_stack([waveform[name] for name in columns])
+    np.savetxt(path, data, fmt="%.12e", header=" ".join(columns), comments="")
+
+
+def test_reduced_deck_checks_the_sequencer_clocks(tmp_path):
+    counter = {"sequencer_clock": CLOCKS["sequencer_clock"],
+               "counter_bit0": clock_corners([2.1 * US], END, width=1 * US)}
+    write_sequencer_guards(tmp_path / "reduced.dat", guard_waveform(counter))
+    assert guards.check_guards(tmp_path / "reduced.dat", guards=guards.SEQUENCER_GUARDS,
+                               clocks=guards.SEQUENCER_CLOCKS) == 6
+    # A counter bit that switches 2 us after the comparator's edge lies outside its window
+    late = dict(counter, counter_bit1=clock_corners([5 * US], END))
+    write_sequencer_guards(tmp_path / "late.dat", guard_waveform(late, guarded=list(counter)))
+    with pytest.raises(measure.MeasureError, match="2 flip-flop clock edges outside"):
+        guards.check_guards(tmp_path / "late.dat", guards=guards.SEQUENCER_GUARDS,
+                            clocks=guards.SEQUENCER_CLOCKS)

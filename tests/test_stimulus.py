@@ -101,7 +101,7 @@ def test_bits_files_hold_prbs7():
     period, bits = read_bits(stimulus.CASES / "prbs7_103.bits")
     assert (period, bits) == (1000, stimulus.prbs7(103))
     period, bits = read_bits(stimulus.CASES / "prbs7_fast.bits")
-    assert (period, bits) == (800, stimulus.prbs7(64))
+    assert (period, bits) == (800, stimulus.prbs7(54))
 
 
 def test_front_end_pattern_rows_and_pwl():
