@@ -283,6 +283,10 @@ Whole receiver runs with the guards, hand-written flip-flops (568 MOS, 572 with 
      - 0 errors, lock at bit 23, 0.9996 periods, -0.44 ns, 78.6 uA
      - 969,979
      - 215,785 and 50,817
+   * - slow_cold, line guards 0.1 ns
+     - 0 errors, lock at bit 27, 0.9996 periods, -0.38 ns, 63.2 uA
+     - 956,804
+     - 211,004 and 49,623
    * - typical, line guards 0.1 ns, reltol 2e-4
      - 0 errors, lock at bit 24, -0.48 ns
      - 799,834
@@ -296,9 +300,9 @@ Whole receiver runs with the guards, hand-written flip-flops (568 MOS, 572 with 
      - 834,180
      - 179,128 and 39,193
 
-With the hand-written flip-flops a bound of 0.2 ns no longer holds at fast_hot: both stops fell while a tap clocked its flip-flops with the steps already at the bound, so a short step alone does not keep Newton out of the state it cannot leave, and 0.1 ns on the line's guards is the setting that finishes every corner. The result does not follow the aid: at fast_hot the 0.1 ns guards and the 0.2 ns guards with chgtol 1e-15 decode the same 60 bits and lock at the same bit, with phase errors 0.05 ns apart, and at typical the 0.2 ns and 0.1 ns guards and a 1.5 ns maximum step decode the same bits and lock at bit 23 (with reltol 2e-4, at bit 24). Reltol 2e-4 was tried for cost, since it takes about a sixth off the iterations (799,834 against 969,979 at typical), and was dropped: the fast_hot run lost lock that every run at 1e-4 kept, so at that tolerance the result follows the aid.
+With the hand-written flip-flops a bound of 0.2 ns no longer holds at fast_hot: both stops fell while a tap clocked its flip-flops with the steps already at the bound, so a short step alone does not keep Newton out of the state it cannot leave, and 0.1 ns on the line's guards is the setting that finishes every corner. The result does not follow the aid: at fast_hot the 0.1 ns guards and the 0.2 ns guards with chgtol 1e-15 decode the same 60 bits and lock at the same bit, with phase errors 0.05 ns apart, at typical the 0.2 ns and 0.1 ns guards and a 1.5 ns maximum step decode the same bits and lock at bit 23 (with reltol 2e-4, at bit 24), and at slow_cold the 0.2 ns and 0.1 ns guards lock at bit 27 (reltol 2e-4: 28). Reltol 2e-4 was tried for cost, since it takes about a sixth off the iterations (799,834 against 969,979 at typical), and was dropped: the fast_hot run lost lock that every run at 1e-4 kept, so at that tolerance the result follows the aid.
 
-The cost stays above the budget. With 0.1 ns on the line's guards a receiver run costs 932,201 to 969,979 Newton iterations, 533 to 555 million MOS evaluations against 500 million. About 30% of the points at 0.2 ns, and 45% at 0.1 ns, lie inside a guard window: the timing node crosses 0.4 to 0.6 of VDD in 10 to 14 ns, so each tap edge costs 50 to 70 points at 0.2 ns and twice that at 0.1 ns. The tap edges fall where the timing node is at 0.43 to 0.56 of VDD over the three corners (0.46 to 0.54 at typical), so the window cannot shrink by much without leaving an edge outside it at some corner or supply end. Pending row ``receiver_cost``.
+The cost stays above the budget. With 0.1 ns on the line's guards a receiver run costs 932,201 to 969,979 Newton iterations (fast_hot, slow_cold 956,804, typical), 533 to 555 million MOS evaluations against 500 million. About 30% of the points at 0.2 ns, and 45% at 0.1 ns, lie inside a guard window: the timing node crosses 0.4 to 0.6 of VDD in 10 to 14 ns, so each tap edge costs 50 to 70 points at 0.2 ns and twice that at 0.1 ns. The tap edges fall where the timing node is at 0.43 to 0.56 of VDD over the three corners (0.46 to 0.54 at typical), so the window cannot shrink by much without leaving an edge outside it at some corner or supply end. Pending row ``receiver_cost``.
 
 Guard window missed the counter's gated clock at slow_cold
 ----------------------------------------------------------

@@ -112,13 +112,14 @@ The window (minimum below 1,000 ns, maximum between 1,000 and 2,000 ns) holds at
 
 ## Using it
 
-You need `ngspice` (45), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is `SIGNOFF PASS` signs the design off. A last line of `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which CI prints.
+You need `ngspice` (45), OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is `SIGNOFF PASS` signs the design off. A last line of `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which CI prints.
 
 | command | what it does |
 |---|---|
 | `make sim` | runs the receiver bench at typical and prints the decoded bits against the sent ones |
 | `make test` | runs the measurement tests with pytest, draws the layout, then runs `signoff run signoff/kilar.toml` over every bench and corner and `signoff run signoff/front_end.toml` on the drawn core; this is the test command of CI |
 | `make layout` | draws the front-end core into `build/gds/` with `layout/front_end.py` |
+| `make guards` | compiles the benches' step guard `benches/step_guard.va` with OpenVAF into `build/osdi/`; `make sim`, `make test` and `make crossings` run it first |
 | `make crossings` | runs every block's shortest bench at the supply crossings into `build/crossings/` (outside CI; `make -k -j2 crossings` runs two at a time) |
 | `make corners` | runs every bench at every corner, with the mismatch run of the front end |
 | `make stimuli` | writes the stimuli in `tests/cases/` again from `kilar/stimulus.py` |
@@ -135,7 +136,7 @@ You need `ngspice` (45), the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with nump
 | `tests/` | pytest cases of the measurements, generated stimuli in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the copy of the locked limits, the configurations of the receiver and of the drawn core, and the pending list |
 | `layout/` | the klayout.db script that draws the front-end core |
-| `crossings/` | the configuration of the supply crossings, which CI does not run |
+| `crossings/` | the configuration of the supply crossings and of the two study decks of the receiver's transient (`toggle`, one flip-flop, and `reduced_receiver`, bias, front end and sequencer), which CI does not run |
 | `doc/` | the design review, the notes on design failures and the layout plot |
 
 ## Run times
@@ -198,6 +199,10 @@ The sequencer counts falling PWM edges. ACQ falls on the 4th and DLL_EN rises on
 The sequencer stops counting once DLL_EN is high, and the swallower stops once PASS is high (R16): a NOR in place of each clock inverter holds the clock low. The two NORs add 4 MOS, so the receiver has 653 MOS against the plan's budget of 650, counted from the netlist; at about 0.6% more cost a point, this was taken over a decoder gate other than the XNOR that the specification names. Counted from the netlist, once the loop runs the flip-flops see 5 rising clock edges a bit (the detector's two, on REF and FB, and the decoder's three, on taps 16, 20 and 36) instead of 8 (also the swallower's on every REF edge, the counter's first flip-flop on every bit and its second every other bit, and the ACQ and DLL_EN flip-flops every fourth bit).
 
 The low-pass OTAs are drawn as two 2 um units a device with a dummy at each row end, and the receiver simulates the low-pass from its extracted layout, so the receiver's netlist holds 671 MOS, 18 more than the 653 counted before the drawing (10 units and 8 dummies) and 21 over the plan's 650. They change no function and cost about 3% more a time point.
+
+The ten flip-flops are hand-written static transmission-gate master-slave cells (`spice/flip_flop.sp`, 18 MOS, and `spice/flip_flop_reset.sp`, 22 MOS, with clocked feedback and one local clock inverter) in place of the kit's 32-MOS cells, reviewed before the swap (design review, "Review of the flip-flop change"). With them and the averager's new follower the receiver's netlist holds 568 MOS (572 with the bench's two load inverters), under the plan's 650. Their project rows hold clock-to-Q, setup, reset-to-Q and a 20 us droop with the clock stopped at every corner and both supply ends.
+
+The receiver benches carry step guards (R17): a Verilog-A device of no current that bounds the time step while a node ahead of a flip-flop clock crosses a window. They are a simulation aid in the benches only; no product subcircuit holds one.
 
 The swallower does not gate REF. It drives the data input of the phase detector's reference flip-flop, which therefore clocks in a zero on the first REF edge after DLL_EN. REF and FB clock identical flip-flops directly, so no gate delay in the feedback path needs matching, and the receiver came to 649 transistors.
 
