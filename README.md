@@ -28,64 +28,85 @@ The test-mode pins TM, LOCK and ERRCNT[7:0] belong to the test checker, which is
 
 ## Results
 
-The row figures below come from the clean-clone CI run of commit 55de382 and the other figures from `signoff sim` runs of its circuits, with the schematic netlists and their estimated wire loads, except the low-pass, which is drawn and simulated from its extracted layout everywhere (signoff's table still labels its rows as met on the schematic). The comparator rows were added after that run and met at every corner in the CI run of commit a09de3b (1,083 s, OPEN and PASS), with the figures below. The receiver figures come from the CI run of commit 6716af0, because the receiver run still stops. No Python model exists yet.
+The figures below come from the clean-clone CI run of commit 77e2759 (schematic netlists with their estimated wire loads, and the low-pass simulated from its extracted layout everywhere, which signoff's table still labels as met on the schematic). That run ended SIGNOFF FAIL on three items that commit ced9726 fixed without touching a circuit or bench: the flip-flops' droop, which signoff took for a unit slip until the bench declared it as printed in mV, and a pending row of the unmeasured stretch row model_errors_15pct, which signoff asks to remove. The CI run of commit ced9726 is described under Run times. No Python model exists yet.
 
 | row | limit | typical | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
-| decode_typical, decode: bit errors in 60 bits after lock | 0 | not measured, run stops at 45.8 us | not measured, run stops at 8.4 us | not measured, run stops at 22.4 us | pending |
-| lock_time: lock from power-up | at most 40 bits | bit 25 (partial run of commit 263baa1) | not measured | not measured | pending |
-| no_harmonic_lock, phase_error, bits_checked, supply_current | 0.9 to 1.1 periods, 5 ns, 60, 200 uA | not measured | not measured | not measured | pending |
+| decode_typical, decode: bit errors in 60 bits after lock | 0 | 0 | 0 | 0 | met |
+| bits_checked | at least 60 | 60 | 60 | 60 | met |
+| lock_time: lock from power-up | at most 40 bits | bit 23 | bit 27 | bit 20 | met |
+| no_harmonic_lock: line delay at lock | 0.9 to 1.1 periods | 0.9996 | 0.9996 | 0.9989 | met |
+| phase_error at lock | within 5 ns | -0.44 ns | -0.38 ns | -1.10 ns | met |
+| supply_current | at most 200 uA | 78.6 uA | 63.2 uA (not a row) | 105.4 uA (not a row) | met |
+| decode_fast_rate (stretch): bit errors in 40 bits at 1.25 Mb/s | 0 | 0 | | | stretch, met |
 | min_delay: line delay, loop capacitor full | at most 1000 ns | 631 ns | 733 ns | 608 ns | met |
-| comparator_hysteresis, comparator_offset (project rows) | 3 to 15 mV; within 2 mV | 6.8 mV; -0.03 mV | 5.8 mV; -0.04 mV | 7.7 mV; -0.02 mV | met |
-| max_delay: line delay, loop capacitor empty | at most 2000 ns | 1459 ns | 1509 ns | 1386 ns | met |
-| min_delay_supply, max_delay_supply: the same at 1.08 and 1.32 V (project rows) | at most 1000 ns; 1000 to 2000 ns | | 700 and 1611 ns at 1.32 V | 549 and 1250 ns at 1.08 V | met |
-| duty_cycle_distortion: mean and 3 sigma of 30 mismatch samples | within 18 ns | 44.1 ns mean, 4.3 ns sigma (31.1 to 57.1 ns) | | | pending |
-| filter_rejection at 10 MHz, extracted | at least 20 dB | 31.3 dB | 32.4 dB | 30.0 dB | met |
+| max_delay: line delay, loop capacitor empty | at most 2000 ns | 1459 ns | 1508 ns | 1386 ns | met |
+| min_delay_supply, max_delay_supply (project rows): the same at 1.08 and 1.32 V | at most 1000 ns; 1000 to 2000 ns | | 733 and 1611 ns at worst | 549 and 1250 ns at worst | met |
+| duty_cycle_distortion: mean and 3 sigma of 30 mismatch samples | within 18 ns | 8.8 ns mean, 4.7 ns sigma (-5.3 to 22.9 ns) | | | pending |
+| width_error_nominal (project row): worst pulse, no mismatch, worst of four carrier phases | within 5 ns | +10.0 ns (270 deg) | -12.1 ns (180 deg) | +11.7 ns (270 deg) | pending |
+| carrier_phase_spread (project row): spread of the mean error over four phases | at most 6 ns | 2.8 ns | 6.4 ns | 4.8 ns | pending |
+| filter_rejection at 10 MHz, extracted | at least 20 dB | 31.2 dB | 32.2 dB | 30.0 dB | met |
 | lowpass_phase_margin, extracted | at least 60 deg | 68.7 deg | 68.7 deg | 68.8 deg | met |
-| averager_phase_margin | at least 60 deg | 82.5 deg | 83.3 deg | 81.7 deg | met |
+| averager_phase_margin | at least 60 deg | 85.2 deg | 86.1 deg | 84.2 deg | met |
+| averager_offset (project row), at 1.08 and 1.32 V | within 1 mV | 0.018 to 0.028 mV | 0.044 to 0.050 mV | 0.010 to 0.036 mV | met |
+| averager_tau (project row): normal-mode time constant | 5 to 12 us | 8.0 us | 10.4 us | 6.5 us | met |
 | buffer_phase_margin | at least 60 deg | 90.8 deg | 88.0 deg | 91.7 deg | met |
-| decode_fast_rate (stretch): bit errors at 1.25 Mb/s | 0 | 0 in 40 bits (CI run of commit 6716af0) | | | stretch |
+| comparator_hysteresis, comparator_offset (project rows) | 3 to 15 mV; within 2 mV | 6.8 mV; -0.03 mV | 5.8 mV; -0.04 mV | 7.7 mV; -0.02 mV | met |
+| flip-flop rows (project rows), at 1.08 and 1.32 V: clock-to-Q, setup, reset-to-Q | at most 1, 1 and 0.5 ns | | 0.35, 0.22 and 0.42 ns at worst (1.08 V) | | met |
+| flip-flop droop of a held state over 20 us (project rows) | at most 10 mV | | | 0.0034 mV at worst | met in ced9726 |
 | model_agreement, model_errors_15pct | | | | | not built |
 | test_mode rows, flow rows | | | | | not built |
 
-The comparator, front-end, averager-tau and loop figures in the second table come from `signoff sim` runs, the others from the same CI run.
+Other figures of the same CI run:
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | comparator trip points, rising and falling | 563.4 and 556.7 mV | 562.9 and 557.1 mV | 563.9 and 556.2 mV |
-| comparator hysteresis | 6.8 mV | 5.8 mV | 7.7 mV |
-| comparator systematic offset | -0.03 mV | -0.04 mV | -0.02 mV |
 | comparator delay from the input balance at 0.75 mV/ns, rising and falling output | 46.0 and 48.0 ns | 44.2 and 45.8 ns | 47.1 and 49.6 ns |
-| front-end worst distortion, no mismatch, equal averager pair | 44.7 ns | 19.6 ns | not measured: VTH moved 3.02 mV over the measured bits, above the 3 mV that the measurement allows |
+| front-end mean width error, no mismatch, worst phase | +4.7 ns | -3.4 ns | +5.1 ns |
 | loop gain at lock (4 uA pump, 10 pF) | 0.56 | 0.44 | 0.66 |
 | VCTRL at lock | 0.37 V | 0.54 V | 0.24 V |
-| averager tau, normal and acquisition | 5.2 us, 0.61 us | 6.9 us, 1.09 us | 1.5 us, 0.38 us |
-| averager wander after a 40% one | 1.99 mV | 2.16 mV | 2.17 mV |
-| line jitter at tap 20, 6 sigma, estimated from .noise | 1.02 ns (commit 263baa1) | 1.03 ns | 1.02 ns |
-| front-end jitter, 6 sigma, estimated from .noise | 1.23 ns | | |
+| averager tau in acquisition; acquisition offset | 0.80 us; -0.4 mV | 1.29 us; -5.1 mV | 0.50 us; +4.3 mV |
+| averager wander after a 40% one | 2.21 mV | 1.85 mV | 2.48 mV |
+| taps 16 and 20 after REF at lock | 444.3 and 556.0 ns | 444.0 and 557.0 ns | 444.5 and 555.2 ns |
+| line jitter at tap 20, 6 sigma, estimated from .noise | 1.02 ns | 1.03 ns | 1.02 ns |
+| front-end jitter, 6 sigma, estimated from .noise | 1.20 ns | 0.58 ns | 1.18 ns |
 
-The comparator's hysteresis comes from cross-coupled loads at 1.2 of the diode loads, chosen to clear the 2.5 mV peak-to-peak carrier ripple left at its input while keeping the edge shift from unequal slopes under 1 ns. The front end's distortion is now set by the averager, whose follower has +4 to +23 mV of offset from slow_cold to fast_hot because its pair's drains sit at unequal voltages. A 1.2 width ratio in the pair cancelled it at typical but put the acquisition offset at -30 mV at slow_cold, where the averager bench then failed in the CI run of commit 384dd15, so the pair is equal again and the fix is open (pending row `averager_offset_corners`).
+Every receiver row is met on the schematic at all three corners, in CI, for the first time. The receiver benches key the carrier at 270 degrees, the front end's worst phase at typical and fast_hot. The averager's follower is now a PMOS pair into a cascoded NMOS mirror with equal drain voltages, so its offset is under 0.05 mV at every corner and supply end (it was +4 to +23 mV, R18). What is left of the width error without mismatch, +10.0 to -12.1 ns, comes from the averaging threshold on an envelope that falls with a slower tail than it rises and, at slow_cold, from the follower settling under its rippled input's mean (design-failure notes); it sets the mean of the 30-sample distortion, so duty_cycle_distortion, width_error_nominal and carrier_phase_spread stay pending.
 
-Outside CI, whole receiver runs with chgtol 1e-15 on the netlist of commit 6716af0 (before the comparator and averager changes, schematic) ran their whole 103 us at all three corners and met every receiver row: 0 errors in 60 bits at each, lock at bits 25, 33 and 21, 0.9998, 0.9998 and 0.9989 periods, phase errors of -0.21, -0.18 and -1.11 ns, and 78.4 uA at typical. Each took about 1.45 million Newton iterations and two and a half hours with the machine shared (design-failure notes).
+### The receiver's transient
 
-The receiver run stops with "Timestep too small" at a flip-flop edge at all three corners. At the stop, the Newton solution holds NaN, and ngspice starts every retry from it, so the step falls to 2.5e-21 s. The stop needs a long step into a flip-flop's regeneration. chgtol 1e-15 or a truncation-error tolerance of 1 removes it in the small decks but costs 1.6 to 2 times the landed Newton iterations, and a flip-flop with no latch, which does not stop, loses its state at fast_hot. The runs are in the design-failure notes. The receiver rows therefore stay pending.
+The kit's PSP stops a whole-receiver run with "Timestep too small" when one Newton solve at a flip-flop's edge leaves a NaN from which no retry starts again (design-failure notes). Each receiver bench therefore carries step guards (R17): `benches/step_guard.va`, a Verilog-A device of no current compiled by `make guards`, bounds the step while a node crosses its window. The timing nodes of the entry stage that makes REF and of stages 16, 20 and 36 carry a 0.1 ns bound from 0.4 to 0.6 of VDD, and the comparator's second stage a 0.2 ns bound from 0.1 to 0.9 of VDD until the swallower arms. The measurement fails a run whose guarded node does not span its window, whose guard never opens, or which has a flip-flop clock or reset edge outside every open window (949 to 961 edges a run in CI, all inside). The guards live in the benches only.
+
+Outside CI (`signoff sim` of commit 77e2759's benches, schematic), the result does not follow the aid: at fast_hot, 0.2 ns guards with chgtol 1e-15 decode the same 60 bits and lock at the same bit 20 as the 0.1 ns guards, and at typical a 1.5 ns maximum step and 0.2 ns guards give the same bits and lock bit 23. On the one-flip-flop deck the guard finished 20 of 20 runs (three corners and both crossings, four maximum steps each), all counting right, where the landed options stopped 10 of 20 and miscounted in every run that finished. The reduced deck (bias, front end and sequencer) finished all 20 of its runs with ACQ on the 4th and DLL_EN on the 8th PWM edge.
+
+The cost of a receiver run stays over its budget (pending row `receiver_cost`):
+
+| run in the CI run of commit 77e2759 | points accepted and rejected | Newton iterations | MOS | MOS evaluations | budget | analysis time |
+|---|---|---|---|---|---|---|
+| receiver, typical | 215,785 and 50,817 | 969,979 | 572 | 555 million | 500 million | 3,280 s |
+| receiver, slow_cold | 211,004 and 49,623 | 956,804 | 572 | 547 million | 500 million | 3,228 s |
+| receiver, fast_hot | 210,188 and 47,439 | 932,505 | 572 | 533 million | 500 million | 3,188 s |
+| receiver_fast, typical (54 bits) | 107,178 and 28,949 | 517,324 | 572 | 296 million | 300 million | 1,813 s |
+
+MOS are counted from each run's netlist with the bench's two load inverters. The levers, each measured on whole runs (design-failure notes): the hand-written flip-flops and the averager's new follower took the netlist from 675 to 572 MOS; 0.2 ns guards cost 869,359 iterations at typical (497 million) but stopped at fast_hot, so the line's guards are at 0.1 ns, which adds about 45,000 points a run; reltol 2e-4 took about a sixth off (790,217 to 834,180 iterations) but lost lock at fast_hot, so it was dropped; receiver_fast was cut from 64 to 54 bits.
 
 ### Edge budget
 
-Every PWM edge lies 44 ns from the nearer sampling instant. The terms below use the measured slope of 0.65 mV/ns at the comparator input (front-end bench, typical).
+Every PWM edge lies 44 ns from the nearer sampling instant. The terms below use the measured slope of 0.65 mV/ns at the comparator input (front-end bench, typical) and the CI run of commit 77e2759 unless a row says otherwise.
 
 | term | plan | measured or carried | source |
 |---|---|---|---|
-| front-end distortion, mean plus 3 sigma | 18 ns (12 ns target) | 57.1 ns | 30-sample `front_end` run in the CI run of commit 55de382, typical |
-| DLL static phase error at tap 20 | 3 ns | 0.1 ns (20/36 of -0.17 ns) | whole receiver at 0.5 ns maximum step, typical (plan review, R10 in detail) |
-| tap placement, stage mismatch and systematic | 6 ns | 0.7 ns systematic, mismatch not measured | taps at 444.3 and 556.3 ns in the abstol 1e-10 run (plan review, R10) |
-| threshold wander, 1.99 mV after a one at 0.65 mV/ns | 5 ns | 3.1 ns | `averager` bench, typical |
+| front-end distortion, mean plus 3 sigma | 18 ns (12 ns target) | 22.9 ns | 30-sample `front_end` run, typical, schematic with the extracted low-pass |
+| DLL static phase error at tap 20 | 3 ns | 0.6 ns (20/36 of -1.10 ns, fast_hot) | `receiver` at the three corners |
+| tap placement, systematic | 6 ns with mismatch | 1.4 ns (tap 20 at 557.0 against 555.6 ns, slow_cold); stage mismatch not measured | `receiver` at the three corners |
+| threshold wander, 2.48 mV after a one at 0.65 mV/ns | 5 ns | 3.8 ns | `averager` bench, fast_hot |
 | VTH residue at the first checked bit | 1 ns | not measured, plan figure kept | |
-| jitter of front end and line, 6 sigma | 4 ns | 2.3 ns (1.23 plus 1.02) | .noise estimates of the `front_end` and `delay_line` benches |
+| jitter of front end and line, 6 sigma | 4 ns | 2.2 ns (1.20 plus 1.02) | .noise estimates of the `front_end` and `delay_line` benches, typical |
 | sampler aperture | 1 ns | not measured, plan figure kept | |
-| total against 44 ns | 38 ns | 70.6 ns with the stage mismatch at its plan figure | |
+| total against 44 ns | 38 ns | 32.9 ns with the VTH residue and aperture at their plan figures and no stage mismatch; 37.5 ns with tap placement at the plan's whole 6 ns | |
 
-The budget does not close. The averager's follower offset puts the distortion's mean at 44.1 ns, so it is the first term to remove. With the averager pair ratio of commit 384dd15, which broke acquisition at slow_cold, the same 30 samples gave 27.6 ns and the total was about 41 ns.
+With the averager's offset removed the budget closes against 44 ns with 6.5 ns to spare when tap placement takes the plan's whole 6 ns, but two terms are carried from the plan and the stage mismatch is not measured, so it is not closed with every term measured. The distortion term alone is over its own 18 ns.
 
 ### Layout
 
@@ -108,7 +129,7 @@ The plot is generated: `python3 layout/plot_layout.py` writes it from the GDS of
 | slow_cold_crossed | ss, 0 C, 1.08 V, bcs | 553 | 1281 |
 | fast_hot_crossed | ff, 70 C, 1.32 V, wcs | 720 | 1621 |
 
-The window (minimum below 1,000 ns, maximum between 1,000 and 2,000 ns) holds at every crossing, with at least 250 ns of margin. The buffer's phase margin is 87.6 to 92.0 deg at all nine corners, and the low-pass and averager rows hold at every crossing. The front-end figures at the crossings were taken before the comparator and averager changes of this commit and must be run again, and the receiver's start-up at the crossings is not run yet.
+The window (minimum below 1,000 ns, maximum between 1,000 and 2,000 ns) holds at every crossing, with at least 250 ns of margin. The buffer's phase margin is 87.6 to 92.0 deg at all nine corners, and the low-pass and averager rows hold at every crossing. The front-end figures at the crossings were taken before the comparator and averager changes and must be run again. The whole receiver's start-up at the crossings is not run yet (pending row `crossing_receiver`); the reduced deck (bias, front end and sequencer) ran at ss/0 C/1.32 V and ff/70 C/1.08 V, four maximum steps each, with ACQ on the 4th and DLL_EN on the 8th PWM edge and every counter clock edge inside the comparator's guard window (`signoff sim` of commit 77e2759's benches, schematic).
 
 ## Using it
 
@@ -141,56 +162,39 @@ You need `ngspice` (45), OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 
 
 ## Run times
 
-Times are wall-clock on the 8-core machine of this project, with other runs sharing it, so they are upper bounds.
+Times are wall-clock on the 8-core machine of this project. Costs are counted as well, in Newton iterations and MOS evaluations, since machines differ by more than 1.5 times.
 
-The parts of `.ci/run`, from the CI log of commit 6716af0 unless a row names another run:
+The clean-clone run of `.ci/run` on commit 77e2759 (09:18 to 10:13 UTC, shared/ copied beside the clone, empty HOME, one simulation of this session sharing the machine for its first 7 minutes) took 3,311 s and ended SIGNOFF FAIL on the three items named under Results; 81 pytest cases passed. signoff ran eight simulations at a time and queued them as below (times from the start of the spec check, read from the run folders):
 
-| part | time |
+| part | start | end |
+|---|---|---|
+| package installs, stimulus check, pytest, `make layout` and `make guards` | | about 12 s before the spec check |
+| lock check | 0 s | 0 s |
+| delay_line at the three corners (max_delay, min_delay) | 0 s | 232 s |
+| receiver at typical, slow_cold and fast_hot, and receiver_fast, started together | 1 s | receiver_fast 1,824 s; receiver 3,205, 3,248 and 3,299 s |
+| 30 front-end mismatch samples (duty_cycle_distortion), one to four at a time | 1 s | 1,988 s |
+| lowpass, buffer and averager at the three corners | 1,750 s | 1,774 s |
+| project rows: delay_line at 1.08 and 1.32 V, comparator, averager at both supply ends, front_end without mismatch, flip_flop at both supply ends | 1,769 s | 2,297 s |
+| fault run | after the spec check | 3 s |
+
+The spec check took 3,299 s, set by the typical receiver run. `signoff/front_end.toml` did not run, because make stopped at the failed `signoff/kilar.toml`; on its own it takes under 10 s.
+
+The caps in `signoff/kilar.toml` follow the counts: 90 minutes for the receiver, whose worst run took 55 minutes in CI, and 60 minutes for receiver_fast, which took 30. At the rate of this run (about 5.9 us a MOS evaluation with eight simulations sharing the cores) the budgets of 500 and 300 million would take 49 and 30 minutes.
+
+CIRUN2
+
+| bench | one corner, in the CI run of commit 77e2759 |
 |---|---|
-| package installs and the stimulus check | 11 s |
-| pytest | 2.6 s |
-| `make layout` | under 1 s (this commit, alone) |
-| spec check of `signoff/kilar.toml`: every bench at every corner, run eight at a time | 5,591 s, set by receiver_fast, which starts after the 30 front-end samples |
-| fault run of `signoff/kilar.toml` | 3 s |
-| lock check | 0 s |
-| `signoff run signoff/front_end.toml`: DRC, LVS, extraction, the low-pass row and its fault | 8.5 s (this commit, alone) |
+| lowpass, buffer | 1 s |
+| averager | 7 to 15 s |
+| comparator | 22 to 29 s |
+| flip_flop | 37 to 44 s |
+| delay_line | 181 to 270 s |
+| front_end | 200 to 244 s a sample, 203 to 210 s a nominal run |
+| receiver | 3,188 to 3,280 s of analysis (see the cost table under Results) |
+| receiver_fast | 1,813 s of analysis |
 
-In the spec check, the receiver is capped at 80 minutes a corner and receiver_fast at 65 minutes, so that the whole run stays within 100 minutes. Neither bench reaches its end within the plan's 40 minutes a corner (pending row `receiver_cost`). The delay line now also runs at 1.08 and 1.32 V at every corner for the supply rows, six more runs of 3 to 4 minutes, and the comparator bench takes under a minute a corner.
-
-| bench | one corner |
-|---|---|
-| lowpass | 2 s |
-| averager | 7 s |
-| buffer | 3 s |
-| delay_line | 4 to 8 min |
-| front_end | 3 to 4 min a mismatch sample, 30 samples |
-| receiver, first 10 us at typical (661 MOS, 1 ns step, alone) | 185 s |
-| receiver, first 24 us at typical (649 MOS, 2 ns step, 8 runs sharing the machine) | 15 min |
-| receiver, to its stop at 41.9 us at typical (13 runs sharing the machine) | 42 min |
-| receiver_fast, before the freeze | over 35 min, not finished |
-| receiver, first 20 us at typical, landed options (netlist of commit d69d9be, ngspice rusage, 8 to 12 runs sharing the machine) | 975 s: 20,731 points accepted, 6,084 rejected |
-| receiver, first 20 us at typical, trtol 1 (the same sharing) | 1,771 s: 38,421 points accepted, 18,568 rejected |
-| receiver with the start-up logic frozen (commit 6716af0), first 20 us at typical, landed options (ngspice rusage, 3 to 10 runs sharing) | 900 s: 20,530 points accepted, 6,016 rejected, 104,287 iterations |
-| the same, trtol 1 | 1,677 s: 37,840 accepted, 18,245 rejected, 186,321 iterations |
-| the same, chgtol 1e-15 | 1,386 s: 33,620 accepted, 14,380 rejected, 164,719 iterations |
-| receiver with the start-up logic frozen, `signoff sim` at typical, landed options, to its stop at 45.8 us (4 to 10 runs sharing) | 2,961 s: 61,050 accepted, 23,210 rejected |
-| delay_line at typical, landed options / chgtol 1e-15 (6 to 9 runs sharing) | 407 s / 677 s |
-| receiver_fast at typical, landed options, in the clean-clone `.ci/run` of commit 6716af0: whole 51.2 us run | 4,021 s: 98,186 accepted, 42,419 rejected, 592,284 iterations |
-| front_end at typical, two mismatch samples, landed options / chgtol 1e-15 (the same sharing) | 327 s / 340 s |
-| receiver, whole 103 us with chgtol 1e-15 (netlist of commit 6716af0, 6 to 11 runs sharing, niced for part), typical / slow_cold / fast_hot | 9,223 / 9,196 / 9,014 s of analysis, 1.47, 1.46 and 1.40 million iterations |
-
-Before the line starts, the receiver takes about 600 time points a microsecond, set by the carrier in the envelope detector; once the loop runs, about 1,700. At 20 to 30 ms a point, a whole 95 us run will take 60 to 90 minutes a corner, above the 30 minutes of the plan, so the receiver bench was given 110 minutes. In the clean-clone run of `.ci/run` on commit 360e733 (10:31 to 12:23, with no other load for most of it), the spec check took 6,600 s. The typical and slow_cold receivers stopped at 41.9 and 8.4 us, receiver_fast stopped at 35.8 us, and the fast_hot receiver ran until its 110-minute limit without stopping or ending. The receiver bench is now limited to 85 minutes; in the run described next no receiver reached that limit, and `.ci/run` took 93 minutes, most of it receiver_fast's 67 minutes after the front-end samples.
-
-The clean-clone run of `.ci/run` on commit 15dfc7d (00:22 to 00:57, the same set-up) took 2,107 s and ended with exit 0, `signoff/kilar.toml` SIGNOFF OPEN and `signoff/front_end.toml` SIGNOFF PASS. The spec check took 2,090 s. The receiver stopped at the same instants as before, and receiver_fast, with its comparator latch preset, found its operating point, started 13 minutes in and stopped with "Timestep too small" at 33.6 us.
-
-The clean-clone run of `.ci/run` on commit 55de382 (23:41 to 23:59, shared/ copied beside the clone, empty HOME, three niced simulations of this session sharing the machine) took 1,075 s and ended with exit 0: 57 pytest cases passed, `signoff/kilar.toml` ended SIGNOFF OPEN with every failed row on the pending list, and `signoff/front_end.toml` ended SIGNOFF PASS. By the CI log, the spec check took 1,057 s, the fault run 3 s, the lock check 0 s, and the analog configuration about 10 s. The run was short because every receiver run stopped early: at 14.4 us at typical, 25.0 us at slow_cold and 21.3 us at fast_hot, and receiver_fast at its initial operating point, which the bistable comparator left unfound until its latch was preset in the bench. With receivers that run to their ends, the caps of 80 and 65 minutes bound the spec check.
-
-The clean-clone run of `.ci/run` on commit 384dd15 ended with SIGNOFF FAIL after 22 minutes. Its averager pair had a 1.2 width ratio, which put the acquisition offset at -30 mV at slow_cold, so the averager bench's acquisition step gave no time constant and the averager phase-margin row no value. The receiver stopped at 14.4 us at typical, 2.2 us at slow_cold and 9.8 us at fast_hot, and receiver_fast did not get past its initial operating point (design-failure notes). The pair is equal again in the next commit.
-
-The clean-clone run of `.ci/run` on commit 6716af0 (16:25 to 17:59, shared/ copied beside the clone, empty HOME, nothing else running after its first 20 minutes) took 5,608 s: 57 pytest cases passed, and signoff ended SIGNOFF OPEN with exit 0, every failed row on the pending list. By the CI log, its parts were: the spec check 5,591 s, the fault run 3 s, the lock check 0 s, pytest 2.6 s, and the package installs and the stimulus check the remaining 11 s. The receiver stopped with "Timestep too small" at 45.8 us at typical, 8.4 us at slow_cold and 22.4 us at fast_hot. receiver_fast waited for the 30 front-end samples, started 26 minutes in, and ran its whole 51.2 us at typical for the first time: 0 errors in 40 bits at 1.25 Mb/s (the stretch row decode_fast_rate, schematic), in 67 minutes. The block figures equal those of commit 263baa1.
-
-From the rates above, a whole 103 us receiver run at the landed options takes about 200,000 time points, 12 us at about 610 a microsecond and 91 us at about 1,600, and at about 4 Newton iterations a point and 7 to 9 ms an iteration that is 90 to 120 minutes a corner. The 40 minutes a corner of the plan allow about 300,000 iterations, about 40% of that; the settings that remove the stop (trtol 1, chgtol 1e-15) need about twice the landed points after the line starts (R11, still open).
-
+Earlier CI runs, from commit 360e733 to commit 6716af0, ended with the receiver stopped by "Timestep too small" at every corner (14.4 to 45.8 us at typical, 2.2 to 25.0 us at slow_cold, 9.8 to 22.4 us at fast_hot) and took 18 to 112 minutes; the runs and the settings tried since are in the design-failure notes.
 
 ## Departures from the plan
 
