@@ -181,7 +181,7 @@ The spec check took 3,299 s, set by the typical receiver run. `signoff/front_end
 
 The caps in `signoff/kilar.toml` follow the counts: 90 minutes for the receiver, whose worst run took 55 minutes in CI, and 60 minutes for receiver_fast, which took 30. At the rate of this run (about 5.9 us a MOS evaluation with eight simulations sharing the cores) the budgets of 500 and 300 million would take 49 and 30 minutes.
 
-CIRUN2
+The clean-clone run of `.ci/run` on commit ced9726 (10:33 to 11:26 UTC, the same set-up, nothing else running) took 3,126 s and ended with exit 0: 81 pytest cases passed, `signoff/kilar.toml` ended SIGNOFF OPEN (26 of 39 spec items passed, every failure on the pending list, the spec check 3,105 s) and `signoff/front_end.toml` SIGNOFF PASS. The commit after it changed only this README.
 
 | bench | one corner, in the CI run of commit 77e2759 |
 |---|---|
