@@ -225,7 +225,7 @@ Step guards in place of a tighter tolerance
 
 (R17) The receiver benches bound the step only where a flip-flop switches. A Verilog-A device of one terminal and no current (``benches/step_guard.va``, compiled by ``make guards`` with OpenVAF into ``build/osdi/``) calls ``$bound_step`` while its node lies inside a window given as fractions of VDD and its enable node is above VDD/2. The guards sit on the timing nodes of the entry stage that makes REF and of stages 16, 20 and 36 (window 0.4 to 0.6 of VDD), and on the comparator's second stage ahead of PWM and the sequencer (0.1 to 0.9 of VDD, enabled until the swallower arms, after which no flip-flop takes PWM or DLL_EN as clock or reset). The measurement fails a run when a guarded node does not span its open window, when a guard never opens, or when a flip-flop clock or reset edge falls outside every open window. No product subcircuit holds a guard.
 
-The one-flip-flop deck (``toggle`` in ``crossings/kilar.toml``: the hand-written flip-flop with reset wired as a toggle behind a kit inverter, clocked at 1 MHz by a smooth tanh source, 60 us), at the three corners and at ss/0 C/1.32 V and ff/70 C/1.08 V, each at maximum steps of 1.7, 2.0, 2.3 and 3.0 ns, landed options (``signoff sim`` of this commit):
+The one-flip-flop deck (``toggle`` in ``crossings/kilar.toml``: the hand-written flip-flop with reset wired as a toggle behind a kit inverter, clocked at 1 MHz by a smooth tanh source, 60 us), at the three corners and at ss/0 C/1.32 V and ff/70 C/1.08 V, each at maximum steps of 1.7, 2.0, 2.3 and 3.0 ns, landed options (``signoff sim`` outside CI of the deck and cells of commit 77e2759, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +242,7 @@ The one-flip-flop deck (``toggle`` in ``crossings/kilar.toml``: the hand-written
 
 So the kit's PSP not only stops at a long step into a flip-flop's edge; at the landed options the runs that finish count wrong. The reduced receiver deck (bias, front end and sequencer, 40 us) with its guard on the comparator's second stage finished all 20 runs at the same five corners and at 1.9, 2.0, 2.1 and 2.3 ns, with ACQ falling on the 4th and DLL_EN rising on the 8th counted PWM edge in each and every counter clock edge inside the window; unguarded, its four runs at slow_cold finished as well, so with the hand-written flip-flops that deck no longer separates the settings and the one-flip-flop deck does.
 
-Whole receiver runs with the guards, hand-written flip-flops (568 MOS, 572 with the bench's loads), landed options (gear, reltol 1e-4, trtol 7), ``signoff sim`` of this commit's benches unless a row says otherwise, schematic with the extracted low-pass, three to eight simulations sharing the machine:
+Whole receiver runs with the guards, hand-written flip-flops (568 MOS, 572 with the bench's loads), landed options (gear, reltol 1e-4, trtol 7), ``signoff sim`` outside CI of the circuits of commit 77e2759 (unchanged since commit b916471), schematic with the extracted low-pass, three to eight simulations sharing the machine. The bench settings are those named in each row; the comparator's guard window is 0.25 to 0.75 of VDD in the rows at 0.2 ns and in the fast_hot row at 0.1 ns, and 0.1 to 0.9 in the others, which are the benches of commit 77e2759 (with reltol 2e-4 added where named):
 
 .. list-table::
    :header-rows: 1

@@ -69,10 +69,10 @@ def guard_waveform(clocks, end=20 * US, guarded=None, offset=0.0, flat=None):
     return waveform
 
 
-def write_guards(path, waveform):
-    """Write the guard columns as the receiver benches do."""
-    data = np.column_stack([waveform[name] for name in guards.GUARD_COLUMNS])
-    np.savetxt(path, data, fmt="%.12e", header=" ".join(guards.GUARD_COLUMNS), comments="")
+def write_guards(path, waveform, columns=guards.GUARD_COLUMNS):
+    """Write the guard columns as the receiver benches do, or the given columns."""
+    data = np.column_stack([waveform[name] for name in columns])
+    np.savetxt(path, data, fmt="%.12e", header=" ".join(columns), comments="")
 
 
 END = 20 * US
@@ -163,9 +163,8 @@ def test_guard_never_enabled_fails_unless_idle():
 
 def write_sequencer_guards(path, waveform):
     """Write the columns of the reduced deck, which has the comparator's guard only."""
-    columns = guards.guard_columns(guards.SEQUENCER_GUARDS, guards.SEQUENCER_CLOCKS)
-    data = np.column_stack([waveform[name] for name in columns])
-    np.savetxt(path, data, fmt="%.12e", header=" ".join(columns), comments="")
+    write_guards(path, waveform, guards.guard_columns(guards.SEQUENCER_GUARDS,
+                                                      guards.SEQUENCER_CLOCKS))
 
 
 def test_reduced_deck_checks_the_sequencer_clocks(tmp_path):
