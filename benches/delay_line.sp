@@ -42,7 +42,7 @@ HSENSE sense 0 VHOLD 1
 XNZLOAD noise_out noise_load xdut.vns xdut.vps vdd 0 delay_stage
 
 .control
-save v(vdd) v(ref) v(t36) i(VDD) vhold#branch
+save v(vdd) v(ref) v(t16) v(t20) v(t36) i(VDD) vhold#branch
 * A let vector lives in the plot of its analysis, so values kept across runs are set variables.
 set target = 1e-6
 
@@ -104,6 +104,20 @@ set slope = $&slope
 set vlock = $&vlock
 set kdl = $&kdl
 
+* Tap placement at lock
+* The loop sets tap 36 one period after REF, so the samplers' error is each tap's delay
+* less its share of tap 36's.
+alterparam vctrl = $vlock
+reset
+tran 2n $stop 0 2n
+meas tran d16 trig v(ref) val=$vh rise=1 targ v(t16) val=$vh rise=1
+meas tran d20 trig v(ref) val=$vh rise=1 targ v(t20) val=$vh rise=1
+meas tran d36 trig v(ref) val=$vh rise=1 targ v(t36) val=$vh rise=1
+let tap16_error_ns = (d16 - d36 * 16 / 36) * 1e9
+let tap20_error_ns = (d20 - d36 * 20 / 36) * 1e9
+set tap16_error_ns = $&tap16_error_ns
+set tap20_error_ns = $&tap20_error_ns
+
 * Starving noise at 10 MHz, line biased at lock
 alterparam vctrl = $vlock
 reset
@@ -125,6 +139,9 @@ let loop_beta = 4e-6 * $kdl / 10e-12
 let line_idle_ua = $idle * 1e6
 print min_delay_ns max_delay_ns width_change_min_ns width_change_max_ns
 print lock_vctrl_v kdl_ns_per_mv loop_beta line_idle_ua
+let tap16_error_ns = $tap16_error_ns
+let tap20_error_ns = $tap20_error_ns
+print tap16_error_ns tap20_error_ns
 
 * Jitter estimate from .noise
 * ngspice devices are silent in transient, so the jitter at tap 20 is the starving

@@ -381,3 +381,14 @@ Front-end bench measured an unsettled threshold
 With the averager's offset removed, the front-end bench still gave +14.3 ns at typical and -25.2 ns at slow_cold, and refused fast_hot because VTH moved 3.23 mV over the measured bits. Most of it was the bench. The release of ACQ kicks VTH by 10 to 20 mV, and after 18 us in normal mode VTH was still 0.8 mV (fast_hot), 1.4 mV (typical) and 7.7 mV (slow_cold) short of the low-pass mean, which alone narrowed the pulses by about 19 ns at slow_cold. Every measured run also starts with an empty tank, whose first bit lifts the low-pass output by about 20 mV and pumped VTH up by 3 to 4 mV for the rest of the run. The pre-run now starts normal mode from the low-pass mean of its acquisition part, extrapolates the last of the approach from three window averages, and holds VTH at that value through the three unmeasured lead-in zeros, releasing it 3 us before the first measured pulse. The measured figures then come to +10.0 ns at typical, -12.1 ns at slow_cold and +11.7 ns at fast_hot (one sample, no mismatch, schematic), with VTH moving under 0.9 mV over the measured bits.
 
 What remains is in the circuit. An averaging slicer puts VTH at the mean of the filtered envelope, and the envelope falls (carrier switching on) with a slower tail than it rises, so VTH sits 1.0 mV (typical) to 2.2 to 2.6 mV (fast_hot) above the middle of the two levels, about +3 and +6 to +7 ns of width. At slow_cold the follower settles 1.8 mV below the rippled low-pass mean, about -5.5 ns, against under 0.05 mV on a clean DC input. The detector's recharge current is near its best for this (4.8 um: +1.5 ns on a lone zero at fast_hot; 9.6 um: -4.7 ns and 110 mV higher levels; 3.6 um: +5.5 ns). The fix needs a more linear detector or a threshold corrected for the asymmetry and is not built (pending rows ``width_error_nominal`` and ``duty_cycle_distortion``).
+
+Width error split into threshold wander and carrier phase
+---------------------------------------------------------
+
+The front end's width error was split on a copy of the front-end bench (one sample, no mismatch, schematic with the extracted low-pass, commit f9f39dd), with the low-pass crossing of VTH and the comparator's delay timed on each edge, and with VTH either free or held at its settled value through the measured bits. Holding VTH removes most of the spread between pulses. At typical the nine measured pulses span -1.0 to +6.6 ns at 0 deg with VTH free and +0.3 to +3.0 ns held, and +2.9 to +10.0 ns against +4.3 to +7.0 ns at 270 deg. slow_cold and fast_hot behave the same way.
+
+The spread is the averaging slicer's own wander. A 40% or 60% one moves its bit's mean by a tenth of the 210 mV swing for 1 us, so VTH steps by about 0.1 x 210 mV x 1 us / 8 us = 2.6 mV and returns only with the next one of the other kind. At the crossing slope of 0.7 mV/ns that moves both edges of the following pulses, about 7 ns of width. It scales with the averager's time constant, which its project row holds to 5 to 12 us, and with the chain's transition time over its swing.
+
+The carrier phase moves every pulse of a run together. 270 deg, where the keying edges fall on the carrier's negative peak, gives the widest pulses on average at every corner, 1 to 6 ns wider than the other three phases, and most of it lies in the low-pass crossing after the carrier switches off. The comparator's share is small (its two delays differ by -2.5 to +3.9 ns over corners and phases). At slow_cold the free VTH also sits about 1.7 mV under its held value through the pattern, which narrows every pulse there by about 5 ns.
+
+Three low-pass variants were tried on the same copy at typical to steepen the crossing against the ripple. All were worse. Both capacitors at 0.7 of their size raised the slope from 0.69 to 0.86 mV/ns but doubled the ripple, and gave +0.1 to +8.7 ns at 0 deg and +6.0 to +13.8 ns at 270 deg. A Q of 0.58 at the same C1 C2 product gave -6.3 to +16.2 ns, and both together -4.8 to +13.8 ns. With this attempt, the averager's offset redesign and the detector's recharge sweep, ``width_error_nominal``, ``carrier_phase_spread`` and ``duty_cycle_distortion`` have three recorded attempts. They stay open at their CI figures until the rest of the specification is built. A threshold that does not follow the pattern, a faster chain with less ripple (a full-wave detector would double the ripple frequency), or an averager slower than its row allows would be needed.
