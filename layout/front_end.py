@@ -262,11 +262,165 @@ def lowpass():
     return cell
 
 
+def short_gate(cell, columns, y0):
+    """Widen the gate contact of minimum-length units, which mos_row leaves without a cut."""
+    for _, _, x in columns:
+        box(cell, "GatPoly", x - 0.18, y0 - 0.70, x + 0.18, y0 - 0.30)
+        box(cell, "Cont", x - 0.08, y0 - 0.60, x + 0.08, y0 - 0.44)
+        box(cell, "Metal1", x - 0.13, y0 - 0.65, x + 0.13, y0 - 0.39)
+
+
+def comparator():
+    cell = layout.create_cell("comparator")
+    y_nmos = 3.6
+    y_pmos = y_nmos + 12.8
+    x_left, x_vss, x_vdd = -3.5, -2.5, -1.5
+
+    # Place the tail, then the pair and dummies common-centroid
+    tail_units = [("VBN", "VSS", "TAIL")]
+    tail_cols = mos_row(cell, "nmos", 2.0, 2.0, tail_units, 0.0, y_nmos, 0)
+    pair_units = [("VSS", "VSS", "VSS"),
+                  ("INP", "TAIL", "A"), ("INN", "TAIL", "B"), ("INN", "TAIL", "B"), ("INP", "TAIL", "A"),
+                  ("INP", "A", "TAIL"), ("INN", "B", "TAIL"), ("INN", "B", "TAIL"), ("INP", "A", "TAIL"),
+                  ("VSS", "VSS", "VSS")]
+    pair_pitch = 2 * 0.34 + 3.0 + GAP
+    pair_x0 = 2 * 0.34 + 2.0 + GAP
+    pair_cols = mos_row(cell, "nmos", 5.0, 3.0, pair_units, pair_x0, y_nmos, pair_pitch)
+    pair_right = pair_x0 + (len(pair_units) - 1) * pair_pitch + 2 * 0.34 + 3.0
+
+    # Place the second stage and inverter beside the pair
+    x_a, x_b = pair_right + 1.0, pair_right + 2.0
+    stage_x0 = pair_right + 3.0
+    stage_pitch = 2 * 0.34 + 1.0 + GAP
+    inverter_x = stage_x0 + 3 * stage_pitch + 2 * 0.34 + 1.0 + GAP
+    x_mirror, x_stage, x_out = inverter_x + 1.8, inverter_x + 2.8, inverter_x + 3.8
+    x_right = x_out + 1.0
+    mirror_units = [("VSS", "VSS", "VSS"), ("MIRROR", "VSS", "MIRROR"), ("MIRROR", "STAGE", "VSS"),
+                    ("VSS", "VSS", "VSS")]
+    mirror_cols = mos_row(cell, "nmos", 0.5, 1.0, mirror_units, stage_x0, y_nmos, stage_pitch)
+    inverter_n = [("STAGE", "VSS", "OUT")]
+    inverter_n_cols = mos_row(cell, "nmos", 1.0, 0.13, inverter_n, inverter_x, y_nmos, 1.0)
+    short_gate(cell, inverter_n_cols, y_nmos)
+
+    # Place the loads and dummies common-centroid over the pair
+    load_units = [("VDD", "VDD", "VDD"),
+                  ("B", "VDD", "A"), ("A", "VDD", "A"), ("B", "VDD", "B"), ("A", "VDD", "B"),
+                  ("A", "B", "VDD"), ("B", "B", "VDD"), ("A", "A", "VDD"), ("B", "A", "VDD"),
+                  ("VDD", "VDD", "VDD")]
+    load_pitch = 2 * 0.34 + 2.0 + GAP
+    load_width = (len(load_units) - 1) * load_pitch + 2 * 0.34 + 2.0
+    load_x0 = (pair_x0 + pair_right) / 2 - load_width / 2
+    load_cols = []
+    for index, unit in enumerate(load_units):
+        # Draw the cross-coupled units 1.2 um wide, the diodes and dummies 1 um
+        w = 1.0 if unit[0] in unit[1:] else 1.2
+        load_cols += mos_row(cell, "pmos", w, 2.0, [unit], load_x0 + index * load_pitch, y_pmos, 0)
+    box(cell, "pSD", load_x0 - 0.18, y_pmos - 0.30, load_x0 + load_width + 0.18, y_pmos + 1.5)
+    side_units = [("VDD", "VDD", "VDD"), ("A", "MIRROR", "VDD"), ("B", "VDD", "STAGE"), ("VDD", "VDD", "VDD")]
+    side_cols = mos_row(cell, "pmos", 1.0, 1.0, side_units, stage_x0, y_pmos, stage_pitch)
+    inverter_p = [("STAGE", "VDD", "OUT")]
+    inverter_p_cols = mos_row(cell, "pmos", 2.0, 0.13, inverter_p, inverter_x, y_pmos, 1.0)
+    short_gate(cell, inverter_p_cols, y_pmos)
+    box(cell, "pSD", stage_x0 - 0.18, y_pmos - 0.30, inverter_x + 0.99, y_pmos + 2.30)
+
+    # Wire the NMOS drains and sources
+    ends = {"A": x_a, "B": x_b, "MIRROR": x_mirror, "STAGE": x_stage, "OUT": x_out}
+    nmos_units = tail_units + pair_units + mirror_units + inverter_n
+    nmos_cols = tail_cols + pair_cols + mirror_cols + inverter_n_cols
+    # Keep TAIL between A and B, so that the two sides see the same coupling
+    nmos_tracks = {"A": y_nmos + 5.6, "TAIL": y_nmos + 6.2, "B": y_nmos + 6.8,
+                   "MIRROR": y_nmos + 5.6, "STAGE": y_nmos + 6.2, "OUT": y_nmos + 6.8}
+    for units, cols, w in ((tail_units, tail_cols, 2.0), (pair_units, pair_cols, 5.0),
+                           (mirror_units, mirror_cols, 0.5), (inverter_n, inverter_n_cols, 1.0)):
+        stubs(cell, units, cols, y_nmos, w, nmos_tracks, y_nmos + 7.6)
+    tracks_span(cell, nmos_units, nmos_cols, nmos_tracks, ends)
+
+    # Wire the PMOS drains and sources
+    pmos_units = load_units + side_units + inverter_p
+    pmos_cols = load_cols + side_cols + inverter_p_cols
+    # Keep A and B one track apart here and under the row, which cuts their coupling
+    pmos_tracks = {"A": y_pmos + 2.6, "B": y_pmos + 3.8, "MIRROR": y_pmos + 2.6, "STAGE": y_pmos + 3.2,
+                   "OUT": y_pmos + 3.8}
+    stubs(cell, load_units, load_cols, y_pmos, 1.0, pmos_tracks, y_pmos + 4.8)
+    stubs(cell, side_units, side_cols, y_pmos, 1.0, pmos_tracks, y_pmos + 4.8)
+    stubs(cell, inverter_p, inverter_p_cols, y_pmos, 2.0, pmos_tracks, y_pmos + 4.8)
+    tracks_span(cell, pmos_units, pmos_cols, pmos_tracks, ends)
+
+    # Tie the gates to their tracks, the dummies to the rails
+    gate_rows = [(nmos_units, nmos_cols, y_nmos, "VSS", y_nmos - 3.0,
+                  {"VBN": y_nmos - 1.2, "INP": y_nmos - 1.8, "INN": y_nmos - 2.4, "STAGE": y_nmos - 1.2}),
+                 (pmos_units, pmos_cols, y_pmos, "VDD", y_pmos - 3.2,
+                  {"A": y_pmos - 1.2, "B": y_pmos - 2.4, "STAGE": y_pmos - 1.8})]
+    gate_ends = {}
+    for units, cols, y0, rail, rail_y, tracks in gate_rows:
+        for (gate, _, _), (_, _, x) in zip(units, cols):
+            if gate == rail:
+                vline(cell, "Metal1", x, y0 - 0.5, rail_y, STUB_WIDTH)
+            elif gate in tracks:
+                vline(cell, "Metal1", x, y0 - 0.5, tracks[gate] - 0.15, STUB_WIDTH)
+                via(cell, x, tracks[gate], "Metal1", "Metal2", pads=False)
+                low, high = gate_ends.get((y0, gate), (x, x))
+                gate_ends[(y0, gate)] = (min(low, x), max(high, x))
+
+    # Run the gate tracks to the ports and columns
+    for net in ("VBN", "INP", "INN"):
+        hline(cell, "Metal2", x_left, gate_ends[(y_nmos, net)][1] + 0.15, gate_rows[0][5][net], TRACK_WIDTH)
+    for y0, net, y, x_end in ((y_nmos, "STAGE", y_nmos - 1.2, x_stage), (y_pmos, "A", y_pmos - 1.2, x_a),
+                              (y_pmos, "B", y_pmos - 2.4, x_b), (y_pmos, "STAGE", y_pmos - 1.8, x_stage)):
+        low, high = gate_ends[(y0, net)]
+        hline(cell, "Metal2", min(low, x_end) - 0.15, max(high, x_end) + 0.2, y, TRACK_WIDTH)
+        via(cell, x_end, y, "Metal2", "Metal3")
+
+    # Join the mirror gates to the mirror column
+    mirror_gates = [x for (gate, _, _), (_, _, x) in zip(mirror_units, mirror_cols) if gate == "MIRROR"]
+    hline(cell, "Metal1", mirror_gates[0] - 0.2, mirror_gates[-1] + 0.2, y_nmos - 0.52, 0.26)
+    via(cell, mirror_gates[-1], y_nmos - 0.52, "Metal1", "Metal2", pads=False)
+    hline(cell, "Metal2", mirror_gates[-1] - 0.15, x_mirror + 0.2, y_nmos - 0.52, TRACK_WIDTH)
+    via(cell, x_mirror, y_nmos - 0.52, "Metal2", "Metal3")
+
+    # Join each node between the rows
+    columns = {x_a: (y_nmos + 5.6, y_pmos + 2.6), x_b: (y_nmos + 6.8, y_pmos + 3.8),
+               x_mirror: (y_nmos - 0.52, y_pmos + 2.6), x_stage: (y_nmos - 1.2, y_pmos + 3.2),
+               x_out: (y_nmos + 6.8, y_pmos + 3.8)}
+    for x, (y1, y2) in columns.items():
+        vline(cell, "Metal3", x, y1 - 0.2, y2 + 0.2, COLUMN_WIDTH)
+
+    # Draw the substrate and well ties
+    strip = x_right - 0.5 - (x_left + 0.5)
+    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{strip:.2f}u", "l": "0.8u"})
+    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{strip:.2f}u", "l": "1u"})
+    rails = {"VSS": [y_nmos - 3.6, y_nmos + 7.3], "VDD": [y_pmos - 3.9, y_pmos + 4.3]}
+    for y in rails["VSS"]:
+        place(cell, ptap, x_left + 0.5, y)
+        via(cell, x_vss, y + 0.4, "Metal1", "Metal3")
+    for y in rails["VDD"]:
+        place(cell, ntap, x_left + 0.5, y)
+        via(cell, x_vdd, y + 0.5, "Metal1", "Metal3")
+    box(cell, "NWell", x_left + 0.2, y_pmos - 4.2, x_right - 0.2, y_pmos + 5.6)
+    vline(cell, "Metal3", x_vss, rails["VSS"][0] + 0.2, rails["VSS"][1] + 0.6, COLUMN_WIDTH)
+    vline(cell, "Metal3", x_vdd, rails["VDD"][0] + 0.3, rails["VDD"][1] + 0.7, COLUMN_WIDTH)
+
+    # Label the ports
+    for net in ("VBN", "INP", "INN"):
+        port(cell, net, "Metal2", x_left + 0.2, gate_rows[0][5][net])
+    port(cell, "OUT", "Metal3", x_out, y_nmos + 9.0)
+    port(cell, "VSS", "Metal3", x_vss, rails["VSS"][0] + 0.4)
+    port(cell, "VDD", "Metal3", x_vdd, rails["VDD"][0] + 0.5)
+    return cell
+
+
 # Build and write the cells
 os.makedirs(OUT_DIR, exist_ok=True)
 print("drawing lowpass")
 top = lowpass()
 path = os.path.join(OUT_DIR, "lowpass.gds")
+top.write(path)
+bounds = top.dbbox()
+print(f"wrote {path}, {bounds.width():.1f} x {bounds.height():.1f} um")
+
+print("drawing comparator")
+top = comparator()
+path = os.path.join(OUT_DIR, "comparator.gds")
 top.write(path)
 bounds = top.dbbox()
 print(f"wrote {path}, {bounds.width():.1f} x {bounds.height():.1f} um")
