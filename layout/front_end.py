@@ -262,11 +262,141 @@ def lowpass():
     return cell
 
 
+
+def resistor(cell, l, bends, x, y):
+    """Place an rhigh with its strips along x and return its left and right contacts."""
+    pcell = layout.create_cell("rhigh", "SG13_dev", {"w": "0.5u", "l": f"{l}u", "b": bends})
+    trans = db.DTrans(x, y) * db.DTrans.R270
+    cell.insert(db.DCellInstArray(pcell.cell_index(), trans))
+    pins = db.Region(pcell.begin_shapes_rec(layout.layer(8, 2)))
+    contacts = [trans * pin.bbox().center().to_dtype(layout.dbu) for pin in pins.each()]
+    return sorted(contacts, key=lambda point: point.x)
+
+
+def envelope_detector():
+    cell = layout.create_cell("envelope_detector")
+    y_mos = 3.6
+    y_vbp, y_gate = 1.7, 2.3
+    y_track, y_vdd = y_mos + 10.8, y_mos + 11.4
+    y_tab = y_vdd + 1.6
+    y_cap = y_tab + 3.2
+    x_left, x_right = -2.0, 80.5
+    x_vss, x_gate = 35.9, 36.8
+
+    # Place the gate resistor under the coupling capacitor
+    vbin, gate = resistor(cell, 32.88, 2, 0.6, 3.91)
+
+    # Place the follower in its own well, tied to HOLD on the right
+    x_follower = 38.0
+    follower = mos_row(cell, "pmos", 10.0, 0.5, [("GATE", "VSS", "HOLD")], x_follower, y_mos, 0)[0]
+    hold_tap = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "10u"})
+    place(cell, hold_tap, x_follower + 1.9, y_mos)
+    hline(cell, "Metal1", follower[1] - 0.08, x_follower + 2.0, y_mos + 5.0, TRACK_WIDTH)
+    box(cell, "NWell", x_follower - 0.6, y_mos - 1.0, x_follower + 3.3, y_mos + 10.5)
+
+    # Place the pull-up in the VDD well, tied on the right
+    x_pullup = 43.8
+    pullup = mos_row(cell, "pmos", 4.8, 2.0, [("VBP", "HOLD", "VDD")], x_pullup, y_mos, 0)[0]
+    vdd_tap = layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "4.8u"})
+    place(cell, vdd_tap, x_pullup + 3.4, y_mos)
+    hline(cell, "Metal1", pullup[1] - 0.08, x_pullup + 3.5, y_mos + 2.4, TRACK_WIDTH)
+    box(cell, "NWell", x_pullup - 0.6, y_mos - 1.0, x_pullup + 4.8, y_mos + 5.3)
+
+    # Place the output resistor beside the pull-up
+    hold, env = resistor(cell, 10.88, 2, 50.3, 8.0)
+
+    # Run the strips up to the VSS, HOLD and VDD tracks
+    ends = [(follower[0], y_track), (follower[1], y_track), (pullup[0], y_track), (pullup[1], y_vdd)]
+    for x, y in ends:
+        vline(cell, "Metal1", x, y_mos + 2.4, y + 0.15, STUB_WIDTH)
+        via(cell, x, y, "Metal1", "Metal2", pads=False)
+    hline(cell, "Metal2", x_vss - 0.2, follower[0] + 0.15, y_track, TRACK_WIDTH)
+    hline(cell, "Metal2", follower[1] - 0.15, hold.x + 0.2, y_track, TRACK_WIDTH)
+    hline(cell, "Metal2", pullup[1] - 0.15, x_right, y_vdd, TRACK_WIDTH)
+
+    # Run the gates down to their tracks
+    for x, y in ((follower[2], y_gate), (pullup[2], y_vbp)):
+        vline(cell, "Metal1", x, y_mos - 0.5, y - 0.15, STUB_WIDTH)
+        via(cell, x, y, "Metal1", "Metal2", pads=False)
+    via(cell, gate.x, gate.y, "Metal1", "Metal2", pads=False)
+    hline(cell, "Metal2", gate.x - 0.15, follower[2] + 0.15, y_gate, TRACK_WIDTH)
+    hline(cell, "Metal2", x_left, pullup[2] + 0.15, y_vbp, TRACK_WIDTH)
+    via(cell, vbin.x, vbin.y, "Metal1", "Metal2", pads=False)
+    hline(cell, "Metal2", x_left, vbin.x + 0.15, vbin.y, TRACK_WIDTH)
+
+    # Draw the substrate tie along the bottom
+    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{x_right - x_left - 1.0:.2f}u", "l": "0.8u"})
+    place(cell, ptap, x_left + 0.5, 0.0)
+    for x in (x_left + 1.0, x_vss, x_right - 1.5):
+        via(cell, x, 0.4, "Metal1", "Metal3")
+    vline(cell, "Metal3", x_vss, 0.2, y_track + 0.2, COLUMN_WIDTH)
+    via(cell, x_vss, y_track, "Metal2", "Metal3")
+
+    # Place the coupling, hold and smoothing capacitors above, the first on its own plate
+    caps = [(0.0, 36.5), (38.5, 22.3), (62.8, 16.3)]
+    for x, side in caps:
+        cmim = layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
+        place(cell, cmim, x, y_cap)
+    x_smooth, side = caps[2]
+    box(cell, "Metal5", caps[1][0] - 0.6, y_cap - 0.6, x_smooth + side + 0.6, y_cap + side + 0.6)
+
+    # Tie the hold and smoothing bottom plates to VSS on the right
+    x_plate = x_right - 1.5
+    vline(cell, "Metal3", x_plate, 0.2, y_cap - 1.3, COLUMN_WIDTH)
+    via(cell, x_plate, y_cap - 1.5, "Metal3", "Metal5")
+    box(cell, "Metal5", x_plate - 0.3, y_cap - 1.8, x_plate + 0.3, y_cap)
+
+    # Join the coupling bottom plate to the gate
+    # The gate column stays left of every HOLD and ENV wire, so the carrier reaches only the gate.
+    via(cell, x_gate, y_gate, "Metal2", "Metal3")
+    vline(cell, "Metal3", x_gate, y_gate - 0.2, y_cap - 1.3, COLUMN_WIDTH)
+    via(cell, x_gate, y_cap - 1.5, "Metal3", "Metal5")
+    box(cell, "Metal5", x_gate - 0.3, y_cap - 1.8, x_gate + 0.3, y_cap)
+
+    # Bring the coupling top plate out to RFIN on the left
+    x_rfin = 3.0
+    cap_tab(cell, x_rfin, y_cap, y_tab)
+    via(cell, x_rfin, y_tab, "Metal3", "Metal4")
+    hline(cell, "Metal3", x_left, x_rfin + 0.2, y_tab, TRACK_WIDTH)
+
+    # Join the hold top plate to the follower, pull-up and output resistor
+    cap_tab(cell, hold.x, y_cap, y_tab)
+    via(cell, hold.x, y_tab, "Metal3", "Metal4")
+    via(cell, hold.x, hold.y, "Metal1", "Metal3")
+    via(cell, hold.x, y_track, "Metal2", "Metal3")
+    vline(cell, "Metal3", hold.x, hold.y - 0.2, y_tab + 0.2, COLUMN_WIDTH)
+
+    # Join the smoothing top plate to ENV
+    x_tab = x_smooth + 3.2
+    cap_tab(cell, x_tab, y_cap, y_tab)
+    hline(cell, "Metal4", env.x - 0.2, x_tab + 0.2, y_tab, 0.6)
+    via(cell, env.x, y_tab, "Metal3", "Metal4")
+    via(cell, env.x, env.y, "Metal1", "Metal3")
+    vline(cell, "Metal3", env.x, env.y - 0.2, y_tab + 0.2, COLUMN_WIDTH)
+    hline(cell, "Metal2", env.x - 0.2, x_right, env.y, TRACK_WIDTH)
+
+    # Label the ports
+    port(cell, "RFIN", "Metal3", x_left + 0.2, y_tab)
+    port(cell, "VBIN", "Metal2", x_left + 0.2, vbin.y)
+    port(cell, "VBP", "Metal2", x_left + 0.2, y_vbp)
+    port(cell, "VSS", "Metal3", x_left + 1.0, 0.4)
+    port(cell, "ENV", "Metal2", x_right - 0.2, env.y)
+    port(cell, "VDD", "Metal2", x_right - 0.2, y_vdd)
+    return cell
+
+
 # Build and write the cells
 os.makedirs(OUT_DIR, exist_ok=True)
 print("drawing lowpass")
 top = lowpass()
 path = os.path.join(OUT_DIR, "lowpass.gds")
+top.write(path)
+bounds = top.dbbox()
+print(f"wrote {path}, {bounds.width():.1f} x {bounds.height():.1f} um")
+
+print("drawing envelope_detector")
+top = envelope_detector()
+path = os.path.join(OUT_DIR, "envelope_detector.gds")
 top.write(path)
 bounds = top.dbbox()
 print(f"wrote {path}, {bounds.width():.1f} x {bounds.height():.1f} um")
