@@ -17,7 +17,7 @@ XMBIAS vbn vbn 0 0 sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 * The 16 kOhm source stands for the low-pass output.
 VSTEP step 0 pwl(0 {middle} 1u {middle} 1.1u {middle + 0.05})
 RSTEP step in_step 16k
-XSTEP in_step vth_step acq_step vbn vdd 0 averager
+XSTEP in_step vth_step vth_step acq_step vbn vdd 0 averager
 VACQ acq_source 0 dc 0
 RACQ acq_source acq_step 1k
 
@@ -25,7 +25,7 @@ RACQ acq_source acq_step 1k
 * It shares ACQ with the step, so each settling run also gives the offset of its mode.
 VLEVEL level 0 {level}
 RLEVEL level in_level 16k
-XLEVEL in_level vth_level acq_step vbn vdd 0 averager
+XLEVEL in_level vth_level vth_level acq_step vbn vdd 0 averager
 
 * Zeros with one 40% one in the middle
 * The filtered envelope is low while the carrier is high.
@@ -36,28 +36,26 @@ VPATTERN pattern 0 pwl(
 + {low} 5500n {low} 5600n {high} 6000n {high} 6100n {low} 6500n {low} 6600n {high} 7000n
 + {high} 7100n {low} 7500n {low} 7600n {high} )
 RPATTERN pattern in_pattern 16k
-XPATTERN in_pattern vth_pattern 0 vbn vdd 0 averager
+XPATTERN in_pattern vth_pattern vth_pattern 0 vbn vdd 0 averager
 
 * Zeros alone, the reference for the wander
 VZEROS zeros 0 pwl(0 {high} 100n {low} 500n {low} 600n {high} 1000n {high}) r=0
 RZEROS zeros in_zeros 16k
-XZEROS in_zeros vth_zeros 0 vbn vdd 0 averager
+XZEROS in_zeros vth_zeros vth_zeros 0 vbn vdd 0 averager
 
 * Start every transient averager at its input level
 .ic v(vth_pattern)={middle} v(xpattern.avg)={middle} v(vth_zeros)={middle} v(xzeros.avg)={middle}
 + v(vth_step)={middle} v(xstep.avg)={middle} v(vth_level)={level} v(xlevel.avg)={level}
 
 * Loop gain, normal and acquisition
-* A 1 GH coil closes the loop at DC and a 1 F capacitor injects the test signal. A 1 H coil
+* Each loop is opened at the averager's BACK port, so the whole averager is measured. A 1 GH
+* coil closes the loop at DC and a 1 F capacitor injects the test signal. A 1 H coil
 * resonated with the 10 pF near 50 kHz, above the normal loop's crossing near 20 kHz.
-* The capacitors match spice/averager.sp.
 VIN in_loop 0 {middle}
-XNORMAL in_loop loop_normal out_normal 0 vbn vdd 0 ota5t_acquire
-XCNORMAL out_normal 0 cap_cmim w=81.6u l=81.6u
+XNORMAL in_loop out_normal loop_normal 0 vbn vdd 0 averager
 LNORMAL out_normal loop_normal 1g
 CNORMAL loop_normal inject 1
-XFAST in_loop loop_fast out_fast vdd vbn vdd 0 ota5t_acquire
-XCFAST out_fast 0 cap_cmim w=81.6u l=81.6u
+XFAST in_loop out_fast loop_fast vdd vbn vdd 0 averager
 LFAST out_fast loop_fast 1g
 CFAST loop_fast inject 1
 VINJECT inject 0 dc 0 ac 1

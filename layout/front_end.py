@@ -262,11 +262,216 @@ def lowpass():
     return cell
 
 
+def averager_row(cell, device, y0, groups, x_end, above, below, ends, rail_above, rail_below):
+    """Draw a row of unit groups ending at x_end, with its tracks above and gate tracks below.
+
+    groups is a list of (w, l, units). Nets listed in ends run on to an M3 column there."""
+    width = sum(len(units) * (0.68 + l + GAP) for _, l, units in groups) - GAP
+    x = x_end - width
+    all_units, all_columns = [], []
+    for w, l, units in groups:
+        pitch = 0.68 + l + GAP
+        columns = mos_row(cell, device, w, l, units, x, y0, pitch)
+        stubs(cell, units, columns, y0, w, above, rail_above)
+
+        # Widen the gate pad where the gate is too short for a contact
+        if l < 0.3:
+            for _, _, gate_x in columns:
+                box(cell, "GatPoly", gate_x - 0.2, y0 - 0.70, gate_x + 0.2, y0 - 0.34)
+                box(cell, "Cont", gate_x - 0.08, y0 - 0.60, gate_x + 0.08, y0 - 0.44)
+                box(cell, "Metal1", gate_x - 0.13, y0 - 0.65, gate_x + 0.13, y0 - 0.39)
+        all_units += units
+        all_columns += columns
+        x += len(units) * pitch
+    if device == "pmos":
+        tallest = max(w for w, _, _ in groups)
+        box(cell, "pSD", x_end - width - 0.18, y0 - 0.30, x_end + 0.18, y0 + tallest + 0.30)
+    tracks_span(cell, all_units, all_columns, above, ends)
+
+    # Tie the gates to their tracks, the dummies to the rail below
+    spans = {}
+    for (gate, _, _), (_, _, x) in zip(all_units, all_columns):
+        if gate in below:
+            vline(cell, "Metal1", x, y0 - 0.5, below[gate] - 0.15, STUB_WIDTH)
+            via(cell, x, below[gate], "Metal1", "Metal2", pads=False)
+            spans.setdefault(gate, []).append(x)
+        else:
+            vline(cell, "Metal1", x, y0 - 0.5, rail_below + 0.4, STUB_WIDTH)
+    for net, y in below.items():
+        xs = spans[net] + [ends[net]] if net in ends else spans[net]
+        hline(cell, "Metal2", min(xs) - 0.15, max(xs) + 0.2, y, TRACK_WIDTH)
+        if net in ends:
+            via(cell, ends[net], y, "Metal2", "Metal3")
+
+
+def averager():
+    cell = layout.create_cell("averager")
+    dummy_n, dummy_p = ("VSS", "VSS", "VSS"), ("VDD", "VDD", "VDD")
+
+    # Stack the rows between the ties, each with its gate tracks below and tracks above
+    y_ptap = [0.0, 5.1, 11.4, 23.7]
+    y_ntap = [25.3, 43.8, 49.1]
+    y_mirror, y_cascode, y_follower = 2.4, 7.5, 15.6
+    y_pair, y_bias = 29.7, 46.4
+    x_rows = 88.52
+    nets = ["G3", "S4", "D1", "VTH", "FM", "FO", "FT", "TAIL", "PB", "VBN", "ACQ", "BACK", "AVG"]
+    columns = {net: x_rows + 1.0 + index for index, net in enumerate(nets)}
+    reached = {}
+
+    def row(device, y0, groups, above, below, rail_above, rail_below):
+        ends = {net: columns[net] for net in list(above) + list(below) if net in columns}
+        for net in ends:
+            reached.setdefault(net, []).extend(
+                y for y in (above.get(net), below.get(net)) if y is not None)
+        averager_row(cell, device, y0, groups, x_rows, above, below, ends, rail_above, rail_below)
+
+    def tracks(y0, w, nets_above):
+        return {net: y0 + w + 0.6 * (index + 1) for index, net in enumerate(nets_above)}
+
+    def gates(y0, nets_below):
+        return {net: y0 - 1.2 - 0.6 * index for index, net in enumerate(nets_below)}
+
+    # Draw the mirror and its cascodes, each pair side by side with mirrored sources
+    # End these rows with 2 um dummies, because dummies of the full 40 and 20 um length would
+    # double the row width.
+    row("nmos", y_mirror,
+        [(1.0, 2.0, [dummy_n]), (1.0, 40.0, [("G3", "VSS", "G3"), ("G3", "S4", "VSS")]),
+         (1.0, 2.0, [dummy_n])],
+        tracks(y_mirror, 1.0, ["G3", "S4"]), gates(y_mirror, ["G3"]),
+        y_ptap[1] + 0.3, y_ptap[0])
+    row("nmos", y_cascode,
+        [(1.0, 2.0, [dummy_n]), (1.0, 20.0, [("D1", "G3", "D1"), ("D1", "VTH", "S4")]),
+         (1.0, 2.0, [dummy_n])],
+        tracks(y_cascode, 1.0, ["G3", "S4", "D1", "VTH"]), gates(y_cascode, ["D1"]),
+        y_ptap[2] + 0.3, y_ptap[1])
+
+    # Draw the bias mirror input, the follower's tail and switches, and its pair by the columns
+    row("nmos", y_follower,
+        [(0.5, 2.0, [("VBN", "PB", "VSS")]), (4.0, 2.0, [("VBN", "VSS", "FS")]),
+         (1.0, 0.13, [("ACQ", "FS", "FT")]), (4.0, 0.5, [("ACQ", "VTH", "FO")]),
+         (4.0, 4.0, [dummy_n, ("AVG", "FM", "FT"), ("BACK", "FT", "FO"), dummy_n])],
+        tracks(y_follower, 4.0, ["FM", "FT", "FO", "VTH", "FS", "PB"]),
+        gates(y_follower, ["AVG", "BACK", "ACQ", "VBN"]),
+        y_ptap[3] + 0.3, y_ptap[2])
+
+    # Draw the follower's pull-ups and mirror, then the input pair as ABBA ABBA
+    pair = []
+    for _ in range(2):
+        pair += [("AVG", "TAIL", "D1"), ("BACK", "TAIL", "VTH"), ("BACK", "VTH", "TAIL"),
+                 ("AVG", "D1", "TAIL")]
+    row("pmos", y_pair,
+        [(0.5, 0.5, [("ACQ", "VDD", "FO"), ("ACQ", "FT", "VDD")]),
+         (2.0, 2.0, [dummy_p, ("FM", "VDD", "FM"), ("FM", "FO", "VDD"), dummy_p]),
+         (10.0, 2.5, [dummy_p] + pair + [dummy_p])],
+        tracks(y_pair, 10.0, ["TAIL", "D1", "VTH", "FM", "FO", "FT"]),
+        gates(y_pair, ["AVG", "BACK", "FM", "ACQ"]),
+        y_ntap[1] + 0.5, y_ntap[0])
+
+    # Draw the tail mirror with its output unit in the middle
+    diodes = [("PB", "VDD", "PB"), ("PB", "PB", "VDD")] * 3
+    row("pmos", y_bias,
+        [(1.0, 4.0, [dummy_p] + diodes + [("PB", "VDD", "TAIL")] + diodes[::-1] + [dummy_p])],
+        tracks(y_bias, 1.0, ["PB", "TAIL"]), gates(y_bias, ["PB"]),
+        y_ntap[2] + 0.5, y_ntap[1])
+
+    # Draw the substrate and well ties
+    x_left, x_vss, x_vdd = -3.5, -2.5, -1.5
+    x_right = columns["AVG"] + 1.5
+    strip = x_right - 0.5 - (x_left + 0.5)
+    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{strip:.2f}u", "l": "0.8u"})
+    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{strip:.2f}u", "l": "1u"})
+    for y in y_ptap:
+        place(cell, ptap, x_left + 0.5, y)
+        via(cell, x_vss, y + 0.4, "Metal1", "Metal3")
+    for y in y_ntap:
+        place(cell, ntap, x_left + 0.5, y)
+        via(cell, x_vdd, y + 0.5, "Metal1", "Metal3")
+    box(cell, "NWell", x_left + 0.2, y_ntap[0] - 0.3, x_right - 0.2, y_ntap[-1] + 1.3)
+    vline(cell, "Metal3", x_vdd, y_ntap[0] + 0.3, y_ntap[-1] + 0.7, COLUMN_WIDTH)
+
+    # Place the threshold capacitor as four units, the pre-average capacitor beside them
+    # The 40.775 um units hold the 10 pF of one 81.6 um square with their extra edge.
+    y_cap = y_ntap[-1] + 8.9
+    y_tab = y_cap - 3.2
+    side = 40.775
+    x_units = [-2.0, side]
+    y_units = [y_cap, y_cap + side + 2.0]
+    unit = layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"})
+    for x in x_units:
+        for y in y_units:
+            place(cell, unit, x, y)
+    x_avg = columns["AVG"]
+    x_small = x_avg - 14.5
+    small = layout.create_cell("cmim", "SG13_dev", {"w": "16u", "l": "16u"})
+    place(cell, small, x_small, y_cap)
+    top = y_units[-1] + side
+    box(cell, "Metal5", x_units[0] - 0.6, y_cap - 0.6, x_units[-1] + side + 0.6, top + 0.6)
+    box(cell, "Metal5", x_units[0] - 0.6, y_cap - 0.6, x_small + 16.6, y_cap + 16.6)
+
+    # Join the threshold units' top plates in a ring
+    middle_x = x_units[1] - 1.0
+    middle_y = y_units[1] - 1.0
+    half = round(side / 2, 2)
+    for y in y_units:
+        box(cell, "TopMetal1", middle_x - 2.0, y + half - 2.0, middle_x + 2.0, y + half + 2.0)
+    for x in x_units:
+        box(cell, "TopMetal1", x + half - 2.0, middle_y - 2.0, x + half + 2.0, middle_y + 2.0)
+
+    # Tie the bottom plates to VSS
+    vline(cell, "Metal3", x_vss, y_ptap[0] + 0.2, y_cap - 1.5, COLUMN_WIDTH)
+    via(cell, x_vss, y_cap - 1.5, "Metal3", "Metal5")
+    box(cell, "Metal5", x_vss - 0.3, y_cap - 1.8, x_vss + 0.3, y_cap)
+
+    # Join the threshold top plates to VTH
+    x_vth = columns["VTH"]
+    tab_vth = x_units[1] + side - 4.0
+    cap_tab(cell, tab_vth, y_cap, y_tab)
+    hline(cell, "Metal4", tab_vth - 0.2, x_vth + 0.2, y_tab, 0.6)
+    reached["VTH"].append(y_tab)
+    via(cell, x_vth, y_tab, "Metal3", "Metal4")
+
+    # Stand the resistor above the small capacitor
+    # Three bends put both ends at its foot, and the leg length is the one in the schematic.
+    y_res = y_cap + 19.5
+    x_res = x_avg - 0.25
+    resistor = layout.create_cell("rhigh", "SG13_dev", {"w": "0.5u", "l": "58.74u", "b": 3})
+    place(cell, resistor, x_res, y_res)
+    y_avg_end, x_in, y_in = y_res - 0.28, x_res + 2.29, y_res - 0.30
+    via(cell, x_avg, y_avg_end, "Metal1", "Metal2", pads=False)
+    via(cell, x_avg, y_avg_end, "Metal2", "Metal3")
+    via(cell, x_in, y_in, "Metal1", "Metal2", pads=False)
+    box(cell, "Metal2", x_in - 0.2, y_in - 0.2, x_in + 0.2, y_in + 0.2)
+
+    # Join AVG to the small capacitor and the resistor
+    cap_tab(cell, x_avg, y_cap, y_tab)
+    via(cell, x_avg, y_tab, "Metal3", "Metal4")
+    reached["AVG"].append(y_avg_end)
+
+    # Run the columns
+    for net, ys in reached.items():
+        vline(cell, "Metal3", columns[net], min(ys) - 0.2, max(ys) + 0.2, COLUMN_WIDTH)
+
+    # Label the ports
+    port(cell, "IN", "Metal2", x_in, y_in)
+    for net in ("VTH", "BACK", "ACQ", "VBN"):
+        port(cell, net, "Metal3", columns[net], max(reached[net]))
+    port(cell, "VSS", "Metal3", x_vss, y_ptap[0] + 0.4)
+    port(cell, "VDD", "Metal3", x_vdd, y_ntap[0] + 0.5)
+    return cell
+
+
 # Build and write the cells
 os.makedirs(OUT_DIR, exist_ok=True)
 print("drawing lowpass")
 top = lowpass()
 path = os.path.join(OUT_DIR, "lowpass.gds")
+top.write(path)
+bounds = top.dbbox()
+print(f"wrote {path}, {bounds.width():.1f} x {bounds.height():.1f} um")
+
+print("drawing averager")
+top = averager()
+path = os.path.join(OUT_DIR, "averager.gds")
 top.write(path)
 bounds = top.dbbox()
 print(f"wrote {path}, {bounds.width():.1f} x {bounds.height():.1f} um")

@@ -8,7 +8,7 @@ XDET RFIN ENV VBIN VBP VDD VSS envelope_detector
 XLPF ENV LPF LPF LPF VBN VDD VSS lowpass
 
 * Average for the threshold
-XAVG LPF VTH ACQ VBN VDD VSS averager
+XAVG LPF VTH VTH ACQ VBN VDD VSS averager
 
 * Slice
 * The envelope falls while the carrier is high, so VTH drives the positive input.
