@@ -74,8 +74,14 @@ let guard_t16 = v(xrx.xline.xs16.slow)
 let guard_t20 = v(xrx.xline.xs20.slow)
 let guard_t36 = v(xrx.xline.xs36.slow)
 let guard_pwm = v(xrx.xfe.xcmp.stage)
+let guard_edge_ref = v(xrx.ref)
+let guard_edge_t16 = v(xrx.t16)
+let guard_edge_t20 = v(xrx.t20)
+let guard_edge_t36 = v(xrx.fb)
 let line_low_v = line_low * v(vdd)
 let line_high_v = line_high * v(vdd)
+let edge_low_v = edge_low * v(vdd)
+let edge_high_v = edge_high * v(vdd)
 let stage_on = v(xrx.xsw.passb) gt (0.5 * v(vdd))
 let stage_low_v = stage_low * v(vdd) * stage_on
 let stage_high_v = stage_high * v(vdd) * stage_on
@@ -85,7 +91,8 @@ let counter_bit1 = v(xrx.xseq.qb1)
 let swallower_clock = v(xrx.xsw.refb)
 let detector_reset = v(xrx.xpd.resetb)
 wrdata receiver_fast.dat ref fb t16 t20 dout rclk idd vdd pwm vctrl guard_ref guard_t16 guard_t20
-+ guard_t36 guard_pwm line_low_v line_high_v stage_low_v stage_high_v sequencer_clock
++ guard_t36 guard_pwm guard_edge_ref guard_edge_t16 guard_edge_t20 guard_edge_t36 line_low_v
++ line_high_v edge_low_v edge_high_v stage_low_v stage_high_v sequencer_clock
 + counter_bit0 counter_bit1 swallower_clock detector_reset
 .endc
 .end

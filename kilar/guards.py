@@ -11,6 +11,10 @@ GUARDS = {
     "guard_t20": ("line_low_v", "line_high_v"),
     "guard_t36": ("line_low_v", "line_high_v"),
     "guard_pwm": ("stage_low_v", "stage_high_v"),
+    "guard_edge_ref": ("edge_low_v", "edge_high_v"),
+    "guard_edge_t16": ("edge_low_v", "edge_high_v"),
+    "guard_edge_t20": ("edge_low_v", "edge_high_v"),
+    "guard_edge_t36": ("edge_low_v", "edge_high_v"),
 }
 
 # Flip-flop clocks and resets, each edge of which must fall inside a window

@@ -9,7 +9,8 @@ NS = 1e-9
 US = 1e-6
 VDD = 1.2
 RAMP = 10 * NS
-WINDOWS = {"line_low_v": 0.3, "line_high_v": 0.7, "stage_low_v": 0.1, "stage_high_v": 0.9}
+WINDOWS = {"line_low_v": 0.3, "line_high_v": 0.7, "edge_low_v": 0.3, "edge_high_v": 0.7,
+           "stage_low_v": 0.1, "stage_high_v": 0.9}
 
 
 def sawtooth(time, centres):
@@ -142,7 +143,7 @@ def test_closed_window_holds_no_edge():
     # Leave only the comparator's window, and close it after 2.5 us as the benches do
     # once PASS is high
     waveform = guard_waveform({"sequencer_clock": CLOCKS["sequencer_clock"]})
-    for column in ("line_low_v", "line_high_v"):
+    for column in ("line_low_v", "line_high_v", "edge_low_v", "edge_high_v"):
         waveform[column] = np.zeros(len(waveform["time"]))
     closed = waveform["time"] > 2.5 * US
     for column in ("stage_low_v", "stage_high_v"):
