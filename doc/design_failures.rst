@@ -302,7 +302,9 @@ Whole receiver runs with the guards, hand-written flip-flops (568 MOS, 572 with 
 
 With the hand-written flip-flops a bound of 0.2 ns no longer holds at fast_hot: both stops fell while a tap clocked its flip-flops with the steps already at the bound, so a short step alone does not keep Newton out of the state it cannot leave, and 0.1 ns on the line's guards is the setting that finishes every corner. The result does not follow the aid: at fast_hot the 0.1 ns guards and the 0.2 ns guards with chgtol 1e-15 decode the same 60 bits and lock at the same bit, with phase errors 0.05 ns apart, at typical the 0.2 ns and 0.1 ns guards and a 1.5 ns maximum step decode the same bits and lock at bit 23 (with reltol 2e-4, at bit 24), and at slow_cold the 0.2 ns and 0.1 ns guards lock at bit 27 (reltol 2e-4: 28). Reltol 2e-4 was tried for cost, since it takes about a sixth off the iterations (799,834 against 969,979 at typical), and was dropped: the fast_hot run lost lock that every run at 1e-4 kept, so at that tolerance the result follows the aid.
 
-The cost stays above the budget. With 0.1 ns on the line's guards a receiver run costs 932,201 to 969,979 Newton iterations (fast_hot, slow_cold 956,804, typical), 533 to 555 million MOS evaluations against 500 million. About 30% of the points at 0.2 ns, and 45% at 0.1 ns, lie inside a guard window: the timing node crosses 0.4 to 0.6 of VDD in 10 to 14 ns, so each tap edge costs 50 to 70 points at 0.2 ns and twice that at 0.1 ns. The tap edges fall where the timing node is at 0.43 to 0.56 of VDD over the three corners (0.46 to 0.54 at typical), so the window cannot shrink by much without leaving an edge outside it at some corner or supply end. Pending row ``receiver_cost``.
+The cost stays above the budget. With 0.1 ns on the line's guards a receiver run costs 932,201 to 969,979 Newton iterations (fast_hot, slow_cold 956,804, typical), 533 to 555 million MOS evaluations against 500 million. About 30% of the points at 0.2 ns, and 45% at 0.1 ns, lie inside a guard window: the timing node crosses 0.4 to 0.6 of VDD in 10 to 14 ns, so each tap edge costs 50 to 70 points at 0.2 ns and twice that at 0.1 ns. The tap edges fall where the timing node is at 0.43 to 0.56 of VDD over the three corners (0.46 to 0.54 at typical), so the window cannot shrink by much without leaving an edge outside it at some corner or supply end.
+
+The fine bound is now on the taps' own edges. A tap's output (REF, T16, T20 and FB, each a flip-flop clock) crosses 0.2 to 0.8 of VDD in a few ns while its timing node moves by only some tens of mV, so a 0.1 ns bound there covers the flip-flops' regeneration at a fraction of the points, and the timing nodes keep a 0.5 ns bound from 0.4 to 0.6 of VDD so that no step jumps over a tap's edge. On the schematic front end (``signoff sim`` outside CI, circuits of commit f9f39dd) the receiver cost 816,680 Newton iterations at fast_hot (467 million MOS evaluations) and 850,872 at typical (487 million), against 932,505 and 969,979 with 0.1 ns on the timing nodes. Both decoded the same 60 bits with no error and locked at the same bits (20 and 23), with phase errors within 0.02 ns of the earlier runs, and every flip-flop clock and reset edge (961 and 950) fell inside an open window.
 
 Guard window missed the counter's gated clock at slow_cold
 ----------------------------------------------------------

@@ -178,12 +178,12 @@ Findings on the corners work
    * - R17
      - The only setting known to finish the receiver (chgtol 1e-15) cost 930 to 990 million MOS evaluations a run, beyond what CI can give, and ten kit flip-flops of 32 to 34 MOS were half of the receiver's 671 MOS.
      - blocks every receiver row in CI
-     - A Verilog-A step guard of no current, compiled by ``make guards`` and loaded by the configuration, bounds the step while the timing node of the entry stage that makes REF or of stages 16, 20 and 36 crosses 0.4 to 0.6 of VDD (0.1 ns), or while the comparator's second stage crosses 0.1 to 0.9 of VDD until the swallower arms (0.2 ns). A 0.2 ns bound on the line stopped the run at fast_hot with the new flip-flops; 0.1 ns finishes every corner. The guards sit in the receiver benches only. The post script fails a run when a guarded node does not span its window or a flip-flop clock or reset edge falls outside every window, the sequencer's ripple-clocked flip-flops included. Ten hand-written static flip-flops of 18 and 22 MOS replace the kit cells, so the receiver has 568 MOS (572 with the bench's loads). A run costs 533 to 555 million MOS evaluations, over the budget of 500 million (pending row ``receiver_cost``); reltol 2e-4 would meet it but lost lock at fast_hot.
+     - A Verilog-A step guard of no current, compiled by ``make guards`` and loaded by the configuration, bounds the step while a tap (REF, T16, T20 and FB) crosses 0.2 to 0.8 of VDD (0.1 ns), while the timing node ahead of it crosses 0.4 to 0.6 of VDD (0.5 ns), or while the comparator's second stage crosses 0.1 to 0.9 of VDD until the swallower arms (0.2 ns). A 0.2 ns bound on the timing nodes alone stopped the run at fast_hot with the new flip-flops, and 0.1 ns there finished but cost too much. The guards sit in the receiver benches only. The post script fails a run when a guarded node does not span its window or a flip-flop clock or reset edge falls outside every window, the sequencer's ripple-clocked flip-flops included. Ten hand-written static flip-flops of 18 and 22 MOS replace the kit cells, so the receiver has 568 MOS (572 with the bench's loads). With the fine bound on the taps a run cost 467 and 487 million MOS evaluations at fast_hot and typical outside CI, within the budget of 500 million; reltol 2e-4 was dropped, since it lost lock at fast_hot.
      - ``receiver`` and ``receiver_fast`` in CI with rusage; the one-flip-flop deck (``toggle``) and the reduced deck in the design-failure notes; ``kilar.guards`` tests
    * - R18
      - With the averager follower's +4 to +23 mV offset, every sliced pulse came out wider than sent by up to 85 ns at fast_hot, where the receiver decoded 17 errors in 60.
      - blocks decode at fast_hot and duty_cycle_distortion
-     - The follower has a PMOS pair into a cascoded NMOS mirror of long devices, so no pair or mirror device runs in triode, and its tail is mirrored at equal lengths. Its offset is under 0.05 mV and its time constant 6.5 to 10.4 us at every corner and supply end. The front end's width error without mismatch is +10.0, -12.1 and +11.7 ns at typical, slow_cold and fast_hot, set now by the averaging threshold on an asymmetric envelope (not met).
+     - The follower has a PMOS pair into a cascoded NMOS mirror of long devices, so no pair or mirror device runs in triode, and its tail is mirrored at equal lengths. Its offset is under 0.05 mV and its time constant 6.3 to 9.7 us at every corner and supply end (schematic with the pair in its drawn units). The front end's width error without mismatch is +10.0, -12.1 and +11.7 ns at typical, slow_cold and fast_hot. It is not met after three recorded attempts: the threshold follows each 40% or 60% one by about 2.6 mV, which spreads the pulses by 7 ns, and the carrier phase moves them by 1 to 6 ns.
      - ``averager`` rows averager_offset and averager_tau; ``front_end`` rows width_error_nominal and carrier_phase_spread; ``receiver`` at every corner, keyed at the front end's worst carrier phase
 
 Review of the flip-flop change
@@ -225,11 +225,11 @@ Cases of the second reading of the corners review
      - test or run
    * - 1
      - Removing the averager's offset leaves the carrier-phase term, the receiver keys only one phase, the averager's 1.5 us time constant at fast_hot lets VTH follow the pattern, and the follower's offset moves with VDD.
-     - The front-end bench prints the spread over four phases and its worst phase. The receiver benches key the carrier at 270 deg, the worst phase at typical and fast_hot. Tau is 6.5 to 10.4 us, and the offset row runs at 1.08 and 1.32 V at every corner.
+     - The front-end bench prints the spread over four phases and its worst phase. The receiver benches key the carrier at 270 deg, the worst phase at typical and fast_hot. Tau is 6.3 to 9.7 us, and the offset row runs at 1.08 and 1.32 V at every corner.
      - project rows averager_offset, averager_tau, width_error_nominal and carrier_phase_spread
    * - 2
      - Ripple-clocked sequencer flip-flops switch on edges that no guard window covers, the comparator's window after its trip shrinks at 1.32 V, and a renamed net leaves a guard watching a floating node.
-     - The comparator's guard window is 0.25 to 0.75 of VDD and is enabled while the swallower's PASSB is high, that is, until the swallower arms, after which no flip-flop takes PWM or DLL_EN as its clock or reset; the line's guards are 0.4 to 0.6 of VDD on the stages' timing nodes. The post script checks every flip-flop clock and reset edge against the open windows (the counter's ripple clocks QB0 and QB1 included, which switch within a few ns of the comparator's edge), and fails a run whose guarded node does not span its window while enabled, or whose guard never opens.
+     - The comparator's guard window is 0.1 to 0.9 of VDD and is enabled while the swallower's PASSB is high, that is, until the swallower arms, after which no flip-flop takes PWM or DLL_EN as its clock or reset; the line's guards are 0.4 to 0.6 of VDD on the stages' timing nodes. The post script checks every flip-flop clock and reset edge against the open windows (the counter's ripple clocks QB0 and QB1 included, which switch within a few ns of the comparator's edge), and fails a run whose guarded node does not span its window while enabled, or whose guard never opens.
      - ``receiver`` at every corner in CI (kilar.guards); reduced deck at the crossings
    * - 3
      - signoff queued receiver_fast 49th, so the CI timeline reached about 104 minutes.

@@ -177,6 +177,17 @@ def ota(cell, x0, y_nmos, y_pmos, inp, inn):
     return out_x, gate_tracks, gate_ends
 
 
+def tie_strips(cell, x_left, x_right, rails):
+    """Place a substrate tie strip at each VSS rail and a well tie strip at each VDD rail."""
+    strip = x_right - 0.5 - (x_left + 0.5)
+    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{strip:.2f}u", "l": "0.8u"})
+    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{strip:.2f}u", "l": "1u"})
+    for y in rails["VSS"]:
+        place(cell, ptap, x_left + 0.5, y)
+    for y in rails["VDD"]:
+        place(cell, ntap, x_left + 0.5, y)
+
+
 def cap_tab(cell, x, y_cap, y_tab):
     """Bring a MIM top plate down to Metal4 beside the bottom plate."""
     box(cell, "TopMetal1", x - 1.0, y_cap + 4.0, x + 1.0, y_tab - 0.7)
@@ -196,14 +207,8 @@ def lowpass():
     x_right = out_x + 1.5
 
     # Draw the substrate and well ties across both OTAs
-    strip = x_right - 0.5 - (x_left + 0.5)
-    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{strip:.2f}u", "l": "0.8u"})
-    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{strip:.2f}u", "l": "1u"})
     rails = {"VSS": [y_nmos - 3.6, y_nmos + 4.3], "VDD": [y_pmos - 2.0, y_pmos + 3.7]}
-    for y in rails["VSS"]:
-        place(cell, ptap, x_left + 0.5, y)
-    for y in rails["VDD"]:
-        place(cell, ntap, x_left + 0.5, y)
+    tie_strips(cell, x_left, x_right, rails)
     box(cell, "NWell", x_left + 0.2, y_pmos - 2.3, x_right - 0.2, y_pmos + 5.0)
 
     # Join the rails on the left
@@ -386,15 +391,11 @@ def comparator():
         vline(cell, "Metal3", x, y1 - 0.2, y2 + 0.2, COLUMN_WIDTH)
 
     # Draw the substrate and well ties
-    strip = x_right - 0.5 - (x_left + 0.5)
-    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{strip:.2f}u", "l": "0.8u"})
-    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{strip:.2f}u", "l": "1u"})
     rails = {"VSS": [y_nmos - 3.6, y_nmos + 7.3], "VDD": [y_pmos - 3.9, y_pmos + 4.3]}
+    tie_strips(cell, x_left, x_right, rails)
     for y in rails["VSS"]:
-        place(cell, ptap, x_left + 0.5, y)
         via(cell, x_vss, y + 0.4, "Metal1", "Metal3")
     for y in rails["VDD"]:
-        place(cell, ntap, x_left + 0.5, y)
         via(cell, x_vdd, y + 0.5, "Metal1", "Metal3")
     box(cell, "NWell", x_left + 0.2, y_pmos - 4.2, x_right - 0.2, y_pmos + 5.6)
     vline(cell, "Metal3", x_vss, rails["VSS"][0] + 0.2, rails["VSS"][1] + 0.6, COLUMN_WIDTH)

@@ -99,22 +99,40 @@ Every PWM edge lies 44 ns from the nearer sampling instant. The terms below use 
 |---|---|---|---|
 | front-end distortion, mean plus 3 sigma | 18 ns (12 ns target) | 22.9 ns | 30-sample `front_end` run, typical, schematic with the extracted low-pass |
 | DLL static phase error at tap 20 | 3 ns | 0.6 ns (20/36 of -1.10 ns, fast_hot) | `receiver` at the three corners |
-| tap placement, systematic | 6 ns with mismatch | 1.4 ns (tap 20 at 557.0 against 555.6 ns, slow_cold); stage mismatch not measured | `receiver` at the three corners |
+| tap placement, systematic and stage mismatch | 6 ns with mismatch | 8.0 ns: 1.4 ns systematic (tap 20 at 557.0 against 555.6 ns, slow_cold) and 6.6 ns for 3 sigma of tap 16 (2.21 ns sigma; tap 20 2.11 ns) | `receiver` at the three corners; 30 mismatch samples of `delay_line` at lock, typical, schematic, commit 9edec51 |
 | threshold wander, 2.48 mV after a one at 0.65 mV/ns | 5 ns | 3.8 ns | `averager` bench, fast_hot |
 | VTH residue at the first checked bit | 1 ns | not measured, plan figure kept | |
 | jitter of front end and line, 6 sigma | 4 ns | 2.2 ns (1.20 plus 1.02) | .noise estimates of the `front_end` and `delay_line` benches, typical |
 | sampler aperture | 1 ns | not measured, plan figure kept | |
-| total against 44 ns | 38 ns | 32.9 ns with the VTH residue and aperture at their plan figures and no stage mismatch; 37.5 ns with tap placement at the plan's whole 6 ns | |
+| total against 44 ns | 38 ns | 39.5 ns with the VTH residue and aperture at their plan figures | |
 
-With the averager's offset removed the budget closes against 44 ns with 6.5 ns to spare when tap placement takes the plan's whole 6 ns, but two terms are carried from the plan and the stage mismatch is not measured, so it is not closed with every term measured. The distortion term alone is over its own 18 ns.
+The budget closes against 44 ns with 4.5 ns to spare, but the VTH residue and the sampler's aperture are carried from the plan, so it is not closed with every term measured. The stage mismatch takes 2 ns more than the plan gave tap placement, and the distortion term alone is over its own 18 ns.
 
 ### Layout
 
-The low-pass is drawn by `layout/front_end.py` with the kit's PCells (`make layout` writes `build/gds/lowpass.gds`, which is not committed). Each OTA has one NMOS row (dummy, tail, A, B, B, A, tail, dummy) and one PMOS mirror row (dummy, A, B, B, A, dummy), both common-centroid, and the three 48 by 48 um cap_cmim units sit above them, C1 being two units of C2. The cell is 150.1 by 72.6 um (10,902 um2), set by the capacitors, and its extracted wiring adds 112 fF. `signoff/front_end.toml`, a configuration of kind analog, runs DRC (0 errors), LVS (match), extraction and the low-pass rejection row on it, and `signoff/kilar.toml` simulates the low-pass from the same layout. The envelope detector, averager and comparator are not drawn yet.
+The four front-end blocks are drawn by `layout/front_end.py` with the kit's PCells, each as one leaf cell with its own capacitors and resistors (`make layout` writes `build/gds/*.gds`, which are not committed). `signoff/front_end.toml`, a configuration of kind analog, runs DRC, LVS and capacitance-only extraction on them and one row on each drawn block alone. The figures below come from `signoff run signoff/front_end.toml` on commit 62e68e2.
 
-![Layout of the low-pass](doc/lowpass_layout.png)
+| cell | drawn as | size | area | extracted wiring | DRC, LVS |
+|---|---|---|---|---|---|
+| `envelope_detector` | follower in its own n-well, coupling, hold and output capacitors in a row, both rhigh folded in three strips | 82.5 by 56.9 um | 4,697 um2 | 66 fF | 0 errors, match |
+| `lowpass` | each OTA in an NMOS row (dummy, tail, A, B, B, A, tail, dummy) and a PMOS mirror row (dummy, A, B, B, A, dummy), three 48 by 48 um cap_cmim units, C1 two units of C2 | 150.1 by 72.6 um | 10,902 um2 | 112 fF | 0 errors, match |
+| `averager` | PMOS pair as four 10 um units a side (ABBA ABBA with dummies), tail mirror of twelve 1 um units, 10 pF as four cap_cmim units, the pre-average rhigh in four legs, its OTA flattened inside | 107.3 by 142.2 um | 15,257 um2 | 355 fF | 0 errors, match |
+| `comparator` | NMOS pair as four 5 um units a side (ABBA ABBA with dummies), the four PMOS loads as two units each around one centroid | 65.7 by 22.0 um | 1,447 um2 | 94 fF | 0 errors, match |
 
-The plot is generated: `python3 layout/plot_layout.py` writes it from the GDS of `make layout`.
+The four cells take 32,303 um2. Each schematic shows the units that are drawn, since the kit's models give narrow units less current than one wide device.
+
+| row on the drawn block | limit | typical | slow_cold | fast_hot | schematic, typical | state |
+|---|---|---|---|---|---|---|
+| detector_hold_min, detector_hold_max: hold node over full and keyed-down carrier | 0.30 to 0.80 V | 0.321 to 0.823 V | 0.420 to 0.888 V | 0.215 to 0.747 V | 0.316 to 0.823 V | pending |
+| filter_rejection at 10 MHz | at least 20 dB | 31.3 dB | 32.3 dB | 30.0 dB | 30.9 dB | met |
+| averager_phase_margin, worse of both modes | at least 60 deg | 84.0 deg | 85.0 deg | 83.0 deg | 84.7 deg | met |
+| comparator_hysteresis | 3 to 15 mV | 7.41 mV | 6.56 mV | 8.13 mV | 6.56 mV | met |
+
+From schematic to extracted, the comparator's wiring on its first-stage nodes slows it from 46 and 48 ns to 55 and 58 ns (rising and falling output, typical) and adds about 0.85 mV of apparent hysteresis, since the slow sweep still reads 0.1 mV for each ns of delay. Splitting the averager's pair into units shortened its normal-mode time constant from 8.0 to 7.7 us at typical on the schematic. The detector's hold node misses its 0.30 to 0.80 V budget on the schematic as well: the 3 uA pull-up into 0.75 pF adds a 0.24 to 0.27 V sawtooth each carrier period, and at fast_hot the follower pulls the node to 0.21 V on the negative peak.
+
+![Layout of the four front-end cells](doc/front_end_layout.png)
+
+The plot is generated: `python3 layout/plot_layout.py` writes it from the GDS of `make layout` (from left, envelope detector, low-pass, averager and comparator).
 
 ### Supply crossings
 
