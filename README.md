@@ -76,20 +76,20 @@ Every receiver row is met on the schematic at all three corners, in CI, for the 
 
 ### The receiver's transient
 
-The kit's PSP stops a whole-receiver run with "Timestep too small" when one Newton solve at a flip-flop's edge leaves a NaN from which no retry starts again (design-failure notes). Each receiver bench therefore carries step guards (R17): `benches/step_guard.va`, a Verilog-A device of no current compiled by `make guards`, bounds the step while a node crosses its window. The timing nodes of the entry stage that makes REF and of stages 16, 20 and 36 carry a 0.1 ns bound from 0.4 to 0.6 of VDD, and the comparator's second stage a 0.2 ns bound from 0.1 to 0.9 of VDD until the swallower arms. The measurement fails a run whose guarded node does not span its window, whose guard never opens, or which has a flip-flop clock or reset edge outside every open window (949 to 961 edges a run in CI, all inside). The guards live in the benches only.
+The kit's PSP stops a whole-receiver run with "Timestep too small" when one Newton solve at a flip-flop's edge leaves a NaN from which no retry starts again (design-failure notes). Each receiver bench therefore carries step guards (R17): `benches/step_guard.va`, a Verilog-A device of no current compiled by `make guards`, bounds the step while a node crosses its window. The taps that clock flip-flops (REF, T16, T20 and FB) carry a 0.1 ns bound from 0.2 to 0.8 of VDD, where the flip-flops regenerate. The timing nodes of the stages that drive them carry a 0.5 ns bound from 0.4 to 0.6 of VDD, so that no step jumps over a tap's edge. The comparator's second stage carries a 0.2 ns bound from 0.1 to 0.9 of VDD until the swallower arms. The measurement fails a run whose guarded node does not span its window, whose guard never opens, or which has a flip-flop clock or reset edge outside every open window (949 to 961 edges a run, all inside). The guards live in the benches only.
 
-Outside CI (`signoff sim` of commit 77e2759's benches, schematic), the result does not follow the aid: at fast_hot, 0.2 ns guards with chgtol 1e-15 decode the same 60 bits and lock at the same bit 20 as the 0.1 ns guards, and at typical a 1.5 ns maximum step and 0.2 ns guards give the same bits and lock bit 23. On the one-flip-flop deck the guard finished 20 of 20 runs (three corners and both crossings, four maximum steps each), all counting right, where the landed options stopped 10 of 20 and miscounted in every run that finished. The reduced deck (bias, front end and sequencer) finished all 20 of its runs with ACQ on the 4th and DLL_EN on the 8th PWM edge.
+Outside CI, the result does not follow the aid. With the earlier guards (`signoff sim` of commit 77e2759's benches, schematic), 0.2 ns guards with chgtol 1e-15 at fast_hot decode the same 60 bits and lock at the same bit 20 as the 0.1 ns guards, and at typical a 1.5 ns maximum step and 0.2 ns guards give the same bits and lock bit 23. Moving the fine bound onto the taps kept the bits, the lock bits (20 and 23) and the phase errors within 0.02 ns at fast_hot and typical. On the one-flip-flop deck the guard finished 20 of 20 runs (three corners and both crossings, four maximum steps each), all counting right, where the landed options stopped 10 of 20 and miscounted in every run that finished. The reduced deck (bias, front end and sequencer) finished all 20 of its runs with ACQ on the 4th and DLL_EN on the 8th PWM edge.
 
-The cost of a receiver run stays over its budget (pending row `receiver_cost`):
+The cost of a receiver run with the drawn front end stays just over its budget (pending row `receiver_cost`):
 
-| run in the CI run of commit 77e2759 | points accepted and rejected | Newton iterations | MOS | MOS evaluations | budget | analysis time |
+| run, `signoff sim` of commit 475c5b4 with the drawn cells, outside CI | points accepted and rejected | Newton iterations | MOS | MOS evaluations | budget | analysis time |
 |---|---|---|---|---|---|---|
-| receiver, typical | 215,785 and 50,817 | 969,979 | 572 | 555 million | 500 million | 3,280 s |
-| receiver, slow_cold | 211,004 and 49,623 | 956,804 | 572 | 547 million | 500 million | 3,228 s |
-| receiver, fast_hot | 210,188 and 47,439 | 932,505 | 572 | 533 million | 500 million | 3,188 s |
-| receiver_fast, typical (54 bits) | 107,178 and 28,949 | 517,324 | 572 | 296 million | 300 million | 1,813 s |
+| receiver, typical | 168,141 and 53,151 | 850,946 | 619 | 527 million | 500 million | 3,413 s |
+| receiver, slow_cold | 172,279 and 50,936 | 858,719 | 619 | 532 million | 500 million | 3,414 s |
+| receiver, fast_hot | 161,978 and 49,525 | 816,651 | 619 | 506 million | 500 million | 3,289 s |
+| receiver_fast, typical (54 bits) | 84,987 and 30,518 | 468,217 | 619 | 290 million | 300 million | 1,789 s |
 
-MOS are counted from each run's netlist with the bench's two load inverters. The levers, each measured on whole runs (design-failure notes): the hand-written flip-flops and the averager's new follower took the netlist from 675 to 572 MOS; 0.2 ns guards cost 869,359 iterations at typical (497 million) but stopped at fast_hot, so the line's guards are at 0.1 ns, which adds about 45,000 points a run; reltol 2e-4 took about a sixth off (790,217 to 834,180 iterations) but lost lock at fast_hot, so it was dropped; receiver_fast was cut from 64 to 54 bits.
+MOS are counted from each run's netlist with the bench's two load inverters. The drawn cells' units and 20 dummies add 47 MOS to the 572 of the schematic front end, on which the same guards cost 467 and 487 million MOS evaluations at fast_hot and typical. The levers, each measured on whole runs (design-failure notes): the hand-written flip-flops and the averager's new follower took the netlist from 675 to 572 MOS; 0.2 ns on the timing nodes cost 869,359 iterations at typical but stopped at fast_hot; 0.1 ns there finished at 932,505 to 969,979 iterations; reltol 2e-4 took about a sixth off but lost lock at fast_hot; the fine bound on the taps took about 12% off; receiver_fast was cut from 64 to 54 bits. About two thirds of the points now lie outside every guard window, at steps near 0.55 ns that the carrier's truncation error sets.
 
 ### Edge budget
 
@@ -147,7 +147,14 @@ The plot is generated: `python3 layout/plot_layout.py` writes it from the GDS of
 | slow_cold_crossed | ss, 0 C, 1.08 V, bcs | 553 | 1281 |
 | fast_hot_crossed | ff, 70 C, 1.32 V, wcs | 720 | 1621 |
 
-The window (minimum below 1,000 ns, maximum between 1,000 and 2,000 ns) holds at every crossing, with at least 250 ns of margin. The buffer's phase margin is 87.6 to 92.0 deg at all nine corners, and the low-pass and averager rows hold at every crossing. The front-end figures at the crossings were taken before the comparator and averager changes and must be run again. The whole receiver's start-up at the crossings is not run yet (pending row `crossing_receiver`); the reduced deck (bias, front end and sequencer) ran at ss/0 C/1.32 V and ff/70 C/1.08 V, four maximum steps each, with ACQ on the 4th and DLL_EN on the 8th PWM edge and every counter clock edge inside the comparator's guard window (`signoff sim` of commit 77e2759's benches, schematic).
+The window (minimum below 1,000 ns, maximum between 1,000 and 2,000 ns) holds at every crossing, with at least 250 ns of margin. The buffer's phase margin is 87.6 to 92.0 deg at all nine corners, and the low-pass and averager rows hold at every crossing. The front-end figures at the crossings were taken before the comparator and averager changes and must be run again. The whole receiver, with the front end simulated from its drawn layout, starts up and decodes at the two supply crossings (`signoff sim crossings/kilar.toml receiver` of commit 475c5b4 with the drawn cells, outside CI):
+
+| corner | bit errors in 60 | lock | line delay at lock | phase error | supply current | Newton iterations |
+|---|---|---|---|---|---|---|
+| slow_cold_high (ss, 0 C, 1.32 V) | 0 | bit 28 | 0.9997 periods | -0.34 ns | 75.9 uA | 917,506 |
+| fast_hot_low (ff, 70 C, 1.08 V) | 0 | bit 19 | 0.9989 periods | -1.06 ns | 81.4 uA | 779,764 |
+
+`make crossings` has not been run again since the front end was drawn. The reduced deck (bias, front end and sequencer) ran at ss/0 C/1.32 V and ff/70 C/1.08 V, four maximum steps each, with ACQ on the 4th and DLL_EN on the 8th PWM edge and every counter clock edge inside the comparator's guard window (`signoff sim` of commit 77e2759's benches, schematic).
 
 ## Using it
 
