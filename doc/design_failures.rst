@@ -304,7 +304,7 @@ With the hand-written flip-flops a bound of 0.2 ns no longer holds at fast_hot: 
 
 The cost stays above the budget. With 0.1 ns on the line's guards a receiver run costs 932,201 to 969,979 Newton iterations (fast_hot, slow_cold 956,804, typical), 533 to 555 million MOS evaluations against 500 million. About 30% of the points at 0.2 ns, and 45% at 0.1 ns, lie inside a guard window: the timing node crosses 0.4 to 0.6 of VDD in 10 to 14 ns, so each tap edge costs 50 to 70 points at 0.2 ns and twice that at 0.1 ns. The tap edges fall where the timing node is at 0.43 to 0.56 of VDD over the three corners (0.46 to 0.54 at typical), so the window cannot shrink by much without leaving an edge outside it at some corner or supply end.
 
-The fine bound is now on the taps' own edges. A tap's output (REF, T16, T20 and FB, each a flip-flop clock) crosses 0.2 to 0.8 of VDD in a few ns while its timing node moves by only some tens of mV, so a 0.1 ns bound there covers the flip-flops' regeneration at a fraction of the points, and the timing nodes keep a 0.5 ns bound from 0.4 to 0.6 of VDD so that no step jumps over a tap's edge. On the schematic front end (``signoff sim`` outside CI, circuits of commit f9f39dd) the receiver cost 816,680 Newton iterations at fast_hot (467 million MOS evaluations) and 850,872 at typical (487 million), against 932,505 and 969,979 with 0.1 ns on the timing nodes. Both decoded the same 60 bits with no error and locked at the same bits (20 and 23), with phase errors within 0.02 ns of the earlier runs, and every flip-flop clock and reset edge (961 and 950) fell inside an open window.
+The fine bound is now on the taps' own edges. A tap's output (REF, T16, T20 and FB, each a flip-flop clock) crosses 0.2 to 0.8 of VDD in a few ns while its timing node moves by only some tens of mV, so a 0.1 ns bound there covers the flip-flops' regeneration at a fraction of the points, and the timing nodes keep a 0.5 ns bound from 0.4 to 0.6 of VDD so that no step jumps over a tap's edge. On the schematic front end (``signoff sim`` outside CI, circuits of commit f9f39dd) the receiver cost 816,680 Newton iterations at fast_hot (467 million MOS evaluations) and 850,872 at typical (487 million), against 932,505 and 969,979 with 0.1 ns on the timing nodes. Both decoded the same 60 bits with no error and locked at the same bits (20 and 23), with phase errors within 0.02 ns of the earlier runs, and every flip-flop clock and reset edge (961 and 950) fell inside an open window. With the envelope detector, averager and comparator simulated from their drawn layout, the netlist grew from 572 to 619 MOS, because the drawn units and 20 dummies are separate devices. The same guards then cost 816,651 (fast_hot), 850,946 (typical) and 858,719 (slow_cold) iterations, 506 to 532 million MOS evaluations, and receiver_fast 468,217 (290 million). All three decoded 60 bits with no error and locked at bits 20, 23 and 27 (``signoff sim`` of commit 475c5b4 with the drawn cells). Two thirds of the points lie outside every guard window, at steps near 0.55 ns that the truncation error of the 10 MHz carrier sets, so the guards are no longer the main cost. ``receiver_cost`` stays open after four recorded attempts.
 
 Guard window missed the counter's gated clock at slow_cold
 ----------------------------------------------------------
