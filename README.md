@@ -28,7 +28,7 @@ The test-mode pins TM, LOCK and ERRCNT[7:0] belong to the test checker, which is
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 77e2759 (schematic netlists with their estimated wire loads, and the low-pass simulated from its extracted layout everywhere, which signoff's table still labels as met on the schematic). That run ended SIGNOFF FAIL on three items that commit ced9726 fixed without touching a circuit or bench: the flip-flops' droop, which signoff took for a unit slip until the bench declared it as printed in mV, and a pending row of the unmeasured stretch row model_errors_15pct, which signoff asks to remove. The CI run of commit ced9726 is described under Run times. No Python model exists yet.
+The figures below come from the clean-clone CI run of commit 1b40d9e, the first with the envelope detector, averager and comparator simulated from their drawn layout beside the drawn low-pass (schematic netlists with estimated wire loads for the rest). signoff's table labels a row run on the drawn front end as met on the schematic, since the bench's other cells are schematics. That run ended SIGNOFF FAIL on one item only: the drawn front end met carrier_phase_spread at every corner, and signoff asks for its pending row to be removed, which commit 3e8d505 did (see Run times). No Python model exists yet.
 
 | row | limit | typical | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
@@ -36,43 +36,27 @@ The figures below come from the clean-clone CI run of commit 77e2759 (schematic 
 | bits_checked | at least 60 | 60 | 60 | 60 | met |
 | lock_time: lock from power-up | at most 40 bits | bit 23 | bit 27 | bit 20 | met |
 | no_harmonic_lock: line delay at lock | 0.9 to 1.1 periods | 0.9996 | 0.9996 | 0.9989 | met |
-| phase_error at lock | within 5 ns | -0.44 ns | -0.38 ns | -1.10 ns | met |
-| supply_current | at most 200 uA | 78.6 uA | 63.2 uA (not a row) | 105.4 uA (not a row) | met |
+| phase_error at lock | within 5 ns | -0.42 ns | -0.41 ns | -1.06 ns | met |
+| supply_current | at most 200 uA | 78.5 uA | | | met |
 | decode_fast_rate (stretch): bit errors in 40 bits at 1.25 Mb/s | 0 | 0 | | | stretch, met |
 | min_delay: line delay, loop capacitor full | at most 1000 ns | 631 ns | 733 ns | 608 ns | met |
 | max_delay: line delay, loop capacitor empty | at most 2000 ns | 1459 ns | 1508 ns | 1386 ns | met |
 | min_delay_supply, max_delay_supply (project rows): the same at 1.08 and 1.32 V | at most 1000 ns; 1000 to 2000 ns | | 733 and 1611 ns at worst | 549 and 1250 ns at worst | met |
-| duty_cycle_distortion: mean and 3 sigma of 30 mismatch samples | within 18 ns | 8.8 ns mean, 4.7 ns sigma (-5.3 to 22.9 ns) | | | pending |
-| width_error_nominal (project row): worst pulse, no mismatch, worst of four carrier phases | within 5 ns | +10.0 ns (270 deg) | -12.1 ns (180 deg) | +11.7 ns (270 deg) | pending |
-| carrier_phase_spread (project row): spread of the mean error over four phases | at most 6 ns | 2.8 ns | 6.4 ns | 4.8 ns | pending |
-| filter_rejection at 10 MHz, extracted | at least 20 dB | 31.2 dB | 32.2 dB | 30.0 dB | met |
+| duty_cycle_distortion: mean and 3 sigma of 30 mismatch samples | within 18 ns | 6.7 ns mean, 7.5 ns sigma (-15.9 to 29.4 ns) | | | pending |
+| width_error_nominal (project row): worst pulse, no mismatch, worst of four carrier phases | within 5 ns | +10.0 ns (270 deg) | +11.2 ns (270 deg) | +10.6 ns (270 deg) | pending |
+| carrier_phase_spread (project row): spread of the mean error over four phases | at most 6 ns | 3.2 ns | 5.5 ns | 4.1 ns | met |
+| filter_rejection at 10 MHz, extracted | at least 20 dB | 31.3 dB | 32.3 dB | 30.0 dB | met |
 | lowpass_phase_margin, extracted | at least 60 deg | 68.7 deg | 68.7 deg | 68.8 deg | met |
-| averager_phase_margin | at least 60 deg | 85.2 deg | 86.1 deg | 84.2 deg | met |
-| averager_offset (project row), at 1.08 and 1.32 V | within 1 mV | 0.018 to 0.028 mV | 0.044 to 0.050 mV | 0.010 to 0.036 mV | met |
-| averager_tau (project row): normal-mode time constant | 5 to 12 us | 8.0 us | 10.4 us | 6.5 us | met |
+| averager_phase_margin, extracted | at least 60 deg | 84.0 deg | 85.0 deg | 83.0 deg | met |
+| averager_offset (project row), at 1.08 and 1.32 V, extracted | within 1 mV | 0.009 to 0.018 mV | 0.050 to 0.053 mV | -0.035 to -0.007 mV | met |
+| averager_tau (project row): normal-mode time constant, extracted | 5 to 12 us | 7.8 us | 9.9 us | 6.4 us | met |
 | buffer_phase_margin | at least 60 deg | 90.8 deg | 88.0 deg | 91.7 deg | met |
-| comparator_hysteresis, comparator_offset (project rows) | 3 to 15 mV; within 2 mV | 6.8 mV; -0.03 mV | 5.8 mV; -0.04 mV | 7.7 mV; -0.02 mV | met |
-| flip-flop rows (project rows), at 1.08 and 1.32 V: clock-to-Q, setup, reset-to-Q | at most 1, 1 and 0.5 ns | | 0.35, 0.22 and 0.42 ns at worst (1.08 V) | | met |
-| flip-flop droop of a held state over 20 us (project rows) | at most 10 mV | | | 0.0034 mV at worst | met in ced9726 |
+| comparator_hysteresis, comparator_offset (project rows), extracted | 3 to 15 mV; within 2 mV | 7.4 mV; 0.004 mV | 6.6 mV; -0.019 mV | 8.1 mV; 0.020 mV | met |
+| flip-flop rows (project rows), at 1.08 and 1.32 V: clock-to-Q, setup, reset-to-Q, droop | at most 1, 1, 0.5 ns and 10 mV | | 0.35, 0.22 and 0.41 ns at worst (1.08 V) | 0.0034 mV at worst | met |
 | model_agreement, model_errors_15pct | | | | | not built |
 | test_mode rows, flow rows | | | | | not built |
 
-Other figures of the same CI run:
-
-| figure | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| comparator trip points, rising and falling | 563.4 and 556.7 mV | 562.9 and 557.1 mV | 563.9 and 556.2 mV |
-| comparator delay from the input balance at 0.75 mV/ns, rising and falling output | 46.0 and 48.0 ns | 44.2 and 45.8 ns | 47.1 and 49.6 ns |
-| front-end mean width error, no mismatch, worst phase | +4.7 ns | -3.4 ns | +5.1 ns |
-| loop gain at lock (4 uA pump, 10 pF) | 0.56 | 0.44 | 0.66 |
-| VCTRL at lock | 0.37 V | 0.54 V | 0.24 V |
-| averager tau in acquisition; acquisition offset | 0.80 us; -0.4 mV | 1.29 us; -5.1 mV | 0.50 us; +4.3 mV |
-| averager wander after a 40% one | 2.21 mV | 1.85 mV | 2.48 mV |
-| taps 16 and 20 after REF at lock | 444.3 and 556.0 ns | 444.0 and 557.0 ns | 444.5 and 555.2 ns |
-| line jitter at tap 20, 6 sigma, estimated from .noise | 1.02 ns | 1.03 ns | 1.02 ns |
-| front-end jitter, 6 sigma, estimated from .noise | 1.20 ns | 0.58 ns | 1.18 ns |
-
-Every receiver row is met on the schematic at all three corners, in CI, for the first time. The receiver benches key the carrier at 270 degrees, the front end's worst phase at typical and fast_hot. The averager's follower is now a PMOS pair into a cascoded NMOS mirror with equal drain voltages, so its offset is under 0.05 mV at every corner and supply end (it was +4 to +23 mV, R18). What is left of the width error without mismatch, +10.0 to -12.1 ns, comes from the averaging threshold on an envelope that falls with a slower tail than it rises and, at slow_cold, from the follower settling under its rippled input's mean (design-failure notes); it sets the mean of the 30-sample distortion, so duty_cycle_distortion, width_error_nominal and carrier_phase_spread stay pending.
+Every receiver row is met at all three corners with the front end simulated from its drawn layout. With it, the front end's width error without mismatch is +10.0 to +11.2 ns at every corner, all at 270 deg, where on the schematic front end slow_cold gave -12.1 ns. The spread between pulses is the averaging threshold's wander after each 40% or 60% one, about 7 ns, and the carrier phase moves every pulse by 1 to 6 ns (design-failure notes). Over the 30 mismatch samples the mean width error varies with 3.3 ns sigma, and 6 samples have their worst pulse on the narrow side, so the worst-pulse distribution is wide. duty_cycle_distortion and width_error_nominal stay pending after three recorded attempts.
 
 ### The receiver's transient
 
@@ -93,20 +77,20 @@ MOS are counted from each run's netlist with the bench's two load inverters. The
 
 ### Edge budget
 
-Every PWM edge lies 44 ns from the nearer sampling instant. The terms below use the measured slope of 0.65 mV/ns at the comparator input (front-end bench, typical) and the CI run of commit 77e2759 unless a row says otherwise.
+Every PWM edge lies 44 ns from the nearer sampling instant. The terms below use the measured slope of 0.65 mV/ns at the comparator input (front-end bench, typical) and the CI run of commit 1b40d9e unless a row says otherwise.
 
 | term | plan | measured or carried | source |
 |---|---|---|---|
-| front-end distortion, mean plus 3 sigma | 18 ns (12 ns target) | 22.9 ns | 30-sample `front_end` run, typical, schematic with the extracted low-pass |
-| DLL static phase error at tap 20 | 3 ns | 0.6 ns (20/36 of -1.10 ns, fast_hot) | `receiver` at the three corners |
+| front-end distortion, mean plus 3 sigma | 18 ns (12 ns target) | 29.4 ns | 30-sample `front_end` run, typical, front end from its drawn layout |
+| DLL static phase error at tap 20 | 3 ns | 0.6 ns (20/36 of -1.06 ns, fast_hot) | `receiver` at the three corners |
 | tap placement, systematic and stage mismatch | 6 ns with mismatch | 8.0 ns: 1.4 ns systematic (tap 20 at 557.0 against 555.6 ns, slow_cold) and 6.6 ns for 3 sigma of tap 16 (2.21 ns sigma; tap 20 2.11 ns) | `receiver` at the three corners; 30 mismatch samples of `delay_line` at lock, typical, schematic, commit 9edec51 |
-| threshold wander, 2.48 mV after a one at 0.65 mV/ns | 5 ns | 3.8 ns | `averager` bench, fast_hot |
+| threshold wander, 2.47 mV after a one at 0.65 mV/ns | 5 ns | 3.8 ns | `averager` bench, fast_hot |
 | VTH residue at the first checked bit | 1 ns | not measured, plan figure kept | |
-| jitter of front end and line, 6 sigma | 4 ns | 2.2 ns (1.20 plus 1.02) | .noise estimates of the `front_end` and `delay_line` benches, typical |
+| jitter of front end and line, 6 sigma | 4 ns | 2.2 ns (1.17 plus 1.02) | .noise estimates of the `front_end` and `delay_line` benches, typical |
 | sampler aperture | 1 ns | not measured, plan figure kept | |
-| total against 44 ns | 38 ns | 39.5 ns with the VTH residue and aperture at their plan figures | |
+| total against 44 ns | 38 ns | 46.0 ns with the VTH residue and aperture at their plan figures | |
 
-The budget closes against 44 ns with 4.5 ns to spare, but the VTH residue and the sampler's aperture are carried from the plan, so it is not closed with every term measured. The stage mismatch takes 2 ns more than the plan gave tap placement, and the distortion term alone is over its own 18 ns.
+The budget does not close. The distortion term is 11.4 ns over its own 18 ns, and the stage mismatch takes 2 ns more than the plan gave tap placement. The other terms leave 27.4 ns of the 44 ns for the distortion. The VTH residue and the sampler's aperture are still carried from the plan.
 
 ### Layout
 
@@ -154,7 +138,7 @@ The window (minimum below 1,000 ns, maximum between 1,000 and 2,000 ns) holds at
 | slow_cold_high (ss, 0 C, 1.32 V) | 0 | bit 28 | 0.9997 periods | -0.34 ns | 75.9 uA | 917,506 |
 | fast_hot_low (ff, 70 C, 1.08 V) | 0 | bit 19 | 0.9989 periods | -1.06 ns | 81.4 uA | 779,764 |
 
-`make crossings` has not been run again since the front end was drawn. The reduced deck (bias, front end and sequencer) ran at ss/0 C/1.32 V and ff/70 C/1.08 V, four maximum steps each, with ACQ on the 4th and DLL_EN on the 8th PWM edge and every counter clock edge inside the comparator's guard window (`signoff sim` of commit 77e2759's benches, schematic).
+`make crossings` was started again with the drawn front end (commit 3e8d505) and stopped after the two slow_cold_high corners to free the machine for CI. There every row held, including the front end's carrier_phase_spread (5.2 ns), except width_error_nominal (+11.4 ns, pending as at the CI corners) and one averager run: at slow_cold_high_crossed and 1.08 V the averager bench found no unity-gain crossing in one of its loops, so its offset row gave no value there (pending row `crossing_averager`). The other four crossings are not run with the drawn front end. The reduced deck (bias, front end and sequencer) ran at ss/0 C/1.32 V and ff/70 C/1.08 V, four maximum steps each, with ACQ on the 4th and DLL_EN on the 8th PWM edge and every counter clock edge inside the comparator's guard window (`signoff sim` of commit 77e2759's benches, schematic).
 
 ## Using it
 
@@ -189,24 +173,22 @@ You need `ngspice` (45), OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 
 
 Times are wall-clock on the 8-core machine of this project. Costs are counted as well, in Newton iterations and MOS evaluations, since machines differ by more than 1.5 times.
 
-The clean-clone run of `.ci/run` on commit 77e2759 (09:18 to 10:13 UTC, shared/ copied beside the clone, empty HOME, one simulation of this session sharing the machine for its first 7 minutes) took 3,311 s and ended SIGNOFF FAIL on the three items named under Results; 81 pytest cases passed. signoff ran eight simulations at a time and queued them as below (times from the start of the spec check, read from the run folders):
+The clean-clone run of `.ci/run` on commit 1b40d9e (17:22 to 18:32 UTC, shared/ copied beside the clone, empty HOME) took 4,184 s and ended SIGNOFF FAIL on the stale pending row of carrier_phase_spread, which commit 3e8d505 removed; 81 pytest cases passed. `make crossings` shared the machine for its last 16 minutes, with up to three simulations. signoff ran eight simulations at a time and queued them as below (seconds from the start of the spec check, read from the run folders):
 
 | part | start | end |
 |---|---|---|
-| package installs, stimulus check, pytest, `make layout` and `make guards` | | about 12 s before the spec check |
+| package installs, stimulus check, pytest, `make layout` and `make guards` | | about 20 s before the spec check |
 | lock check | 0 s | 0 s |
-| delay_line at the three corners (max_delay, min_delay) | 0 s | 232 s |
-| receiver at typical, slow_cold and fast_hot, and receiver_fast, started together | 1 s | receiver_fast 1,824 s; receiver 3,205, 3,248 and 3,299 s |
-| 30 front-end mismatch samples (duty_cycle_distortion), one to four at a time | 1 s | 1,988 s |
-| lowpass, buffer and averager at the three corners | 1,750 s | 1,774 s |
-| project rows: delay_line at 1.08 and 1.32 V, comparator, averager at both supply ends, front_end without mismatch, flip_flop at both supply ends | 1,769 s | 2,297 s |
-| fault run | after the spec check | 3 s |
+| receiver at typical, slow_cold and fast_hot, and receiver_fast, started together | 2 s | receiver_fast 2,207 s; receiver 3,960 to 4,149 s |
+| 30 front-end mismatch samples (duty_cycle_distortion), three to four at a time | 2 s | about 2,690 s |
+| delay_line at the three corners and at 1.08 and 1.32 V | 0 s | 3,365 s |
+| lowpass, buffer, averager and comparator at their corners and supply ends | 2,688 s | 3,317 s |
+| flip_flop at both supply ends, front_end without mismatch | 3,317 s | 3,891 s |
+| fault run | after the spec check | 7 s |
 
-The spec check took 3,299 s, set by the typical receiver run. `signoff/front_end.toml` did not run, because make stopped at the failed `signoff/kilar.toml`; on its own it takes under 10 s.
+The spec check took 4,164 s, set by the typical receiver run, whose 850,946 iterations took 4,143 s of analysis against 3,413 s with six simulations sharing the machine outside CI. The caps in `signoff/kilar.toml` (90 minutes for the receiver, 60 for receiver_fast) hold with 21 and 23 minutes to spare. The whole run stays within the 100 minutes that CI allows itself.
 
-The caps in `signoff/kilar.toml` follow the counts: 90 minutes for the receiver, whose worst run took 55 minutes in CI, and 60 minutes for receiver_fast, which took 30. At the rate of this run (about 5.9 us a MOS evaluation with eight simulations sharing the cores) the budgets of 500 and 300 million would take 49 and 30 minutes.
-
-The clean-clone run of `.ci/run` on commit ced9726 (10:33 to 11:26 UTC, the same set-up, nothing else running) took 3,126 s and ended with exit 0: 81 pytest cases passed, `signoff/kilar.toml` ended SIGNOFF OPEN (26 of 39 spec items passed, every failure on the pending list, the spec check 3,105 s) and `signoff/front_end.toml` SIGNOFF PASS. The commit after it changed only this README.
+Earlier runs: the clean-clone run of commit ced9726 took 3,126 s and ended with exit 0 (SIGNOFF OPEN for `signoff/kilar.toml` with every failure pending, SIGNOFF PASS for `signoff/front_end.toml`), with the front end on its schematic apart from the low-pass.
 
 | bench | one corner, in the CI run of commit 77e2759 |
 |---|---|
