@@ -188,6 +188,8 @@ The clean-clone run of `.ci/run` on commit 1b40d9e (17:22 to 18:32 UTC, shared/ 
 
 The spec check took 4,164 s, set by the typical receiver run, whose 850,946 iterations took 4,143 s of analysis against 3,413 s with six simulations sharing the machine outside CI. The caps in `signoff/kilar.toml` (90 minutes for the receiver, 60 for receiver_fast) hold with 21 and 23 minutes to spare. The whole run stays within the 100 minutes that CI allows itself.
 
+The clean-clone run of `.ci/run` on commit 3e8d505 (18:37 to 19:34 UTC, the same set-up, nothing else running) took 3,459 s and ended with exit 0: 81 pytest cases passed, `signoff/kilar.toml` ended SIGNOFF OPEN (27 of 39 spec items passed, every failure on the pending list, the spec check 3,399 s, the typical receiver 3,380 s of analysis with the same iteration counts as above) and `signoff/front_end.toml` SIGNOFF OPEN (DRC, LVS, extraction and the fault passed; the detector's two hold-node rows are pending). The commit after it changed only this README and the pending list's reasons.
+
 Earlier runs: the clean-clone run of commit ced9726 took 3,126 s and ended with exit 0 (SIGNOFF OPEN for `signoff/kilar.toml` with every failure pending, SIGNOFF PASS for `signoff/front_end.toml`), with the front end on its schematic apart from the low-pass.
 
 | bench | one corner, in the CI run of commit 77e2759 |
