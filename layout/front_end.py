@@ -647,14 +647,10 @@ def averager():
     # Draw the substrate and well ties
     x_left, x_vss, x_vdd = -3.5, -2.5, -1.5
     x_right = columns["AVG"] + 1.5
-    strip = x_right - 0.5 - (x_left + 0.5)
-    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{strip:.2f}u", "l": "0.8u"})
-    ntap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{strip:.2f}u", "l": "1u"})
+    tie_strips(cell, x_left, x_right, {"VSS": y_ptap, "VDD": y_ntap})
     for y in y_ptap:
-        place(cell, ptap, x_left + 0.5, y)
         via(cell, x_vss, y + 0.4, "Metal1", "Metal3")
     for y in y_ntap:
-        place(cell, ntap, x_left + 0.5, y)
         via(cell, x_vdd, y + 0.5, "Metal1", "Metal3")
     box(cell, "NWell", x_left + 0.2, y_ntap[0] - 0.3, x_right - 0.2, y_ntap[-1] + 1.3)
     vline(cell, "Metal3", x_vdd, y_ntap[0] + 0.3, y_ntap[-1] + 0.7, COLUMN_WIDTH)
