@@ -29,6 +29,11 @@ signoff: layout guards
 	signoff run $(CONFIG)
 	signoff run $(LAYOUT_CONFIG)
 
+# Reset test and cocotb cases of the test checker, failing on any missed case
+.PHONY: testmode
+testmode:
+	$(PYTHON) benches/test_mode.py --out build/testmode --require-pass
+
 # Compile the benches' step guard
 guards: build/osdi/step_guard.osdi
 
