@@ -23,8 +23,8 @@ Findings on the plan
    * - R2
      - With TM high from power-up, the checker seeds from bits decoded while the line is still at minimum delay and counts half of a good stream as errors.
      - defeats the test mode
-     - RCLK runs only after DLL_EN. The checker must seed only after 32 RCLK edges with TM high.
-     - not built yet; the test-mode bench must start with TM high from reset
+     - RCLK runs only after DLL_EN. The checker seeds only after 32 RCLK edges with TM high, counted again each time TM rises.
+     - ``test_mode`` case ones_before_stream (TM high from reset, 31 ones ahead of the PRBS7, three flips counted as 3), and case clean_stream, which fails if LOCK rises before the 39th RCLK edge
    * - R3
      - A linear V-to-I makes the line gain grow as the square of the delay, so the loop gain at minimum delay is too small and lock comes after 40 bits.
      - blocks lock time
@@ -122,8 +122,8 @@ Cases of the second reading
      - test or run
    * - 1
      - A checker whose DOUT is stuck at 0 seeds the all-zero state, which x^7 + x^6 + 1 never leaves, so it reports LOCK and no errors for a dead part.
-     - Not built yet. The checker must refuse an all-zero seed and keep LOCK low until seven decoded bits are not all zero.
-     - pending row ``test_checker_zero_seed``; the test-mode bench must hold DOUT at 0 and require LOCK low
+     - Fixed. The checker keeps the last seven decoded bits while it seeds and locks only once they are not all zero.
+     - ``test_mode`` case dout_stuck_at_zero (200 zero bits with LOCK low and no error, then the PRBS7, which locks)
    * - 2
      - A mismatch sample preset to a common VTH shows only part of its own averager offset after a few microseconds, so the distortion figure reads low.
      - Held for the plan, and fixed. Each sample first settles its own VTH with its own mismatch, 6 us in acquisition and then 18 us in normal mode, and every phase starts from that state. A phase whose VTH moves by more than 3 mV over the measured pulses fails the sample. A first pre-run in acquisition alone left 4.4 to 4.9 mV of drift, which this check caught.
