@@ -79,18 +79,24 @@ def cocotb_cases(folder):
     except subprocess.CalledProcessError as error:
         raise BenchError(f"the cocotb build failed, see {folder / 'cocotb_build.log'}") from error
 
-    if not results.exists():
-        raise BenchError(f"cocotb wrote no results, see {folder / 'cocotb.log'}")
-    cases = []
-    for case in ElementTree.parse(results).getroot().iter("testcase"):
-        passed = case.find("failure") is None and case.find("error") is None \
-            and case.find("skipped") is None
-        cases.append((case.get("name"), passed))
-    if not cases:
-        raise BenchError(f"cocotb ran no case, see {folder / 'cocotb.log'}")
-
+    cases = read_cases(results)
     values = json.loads(figures.read_text()) if figures.exists() else {}
     return cases, values
+
+
+def read_cases(results):
+    """Return each case's name and whether it passed, from cocotb's results file."""
+    try:
+        root = ElementTree.parse(results).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise BenchError(f"cocotb's results in {results} cannot be read ({error})") from error
+    cases = []
+    for case in root.iter("testcase"):
+        passed = all(case.find(tag) is None for tag in ("failure", "error", "skipped"))
+        cases.append((case.get("name"), passed))
+    if not cases:
+        raise BenchError(f"cocotb ran no case ({results})")
+    return cases
 
 
 def main():
