@@ -199,8 +199,11 @@ async def tm_dropped_and_raised(dut):
     assert all(state == (0, 0) for state in held), "the checker ran with TM low"
 
     # Raise TM at a bit boundary of the running stream
+    def raise_tm():
+        dut.TM.value = 1
+
     flips = [100, 150, 200]
-    again = await play(dut, flipped(prbs7(300), flips), {0: lambda: setattr(dut.TM, "value", 1)})
+    again = await play(dut, flipped(prbs7(300), flips), {0: raise_tm})
     assert_known(again)
     assert all(state[0] == 0 for state in again[: WAIT_EDGES + 1]), "LOCK high within the wait"
     assert again[-1] == (1, len(flips)), f"LOCK and ERRCNT {again[-1]} after TM rose"

@@ -56,7 +56,7 @@ module test_mode_reset;
         #100 check("in reset with TM and DOUT unknown");
         watching = 1'b1;
 
-        // Release reset with TM high; RCLK starts only later, with DLL_EN
+        // Release reset with TM high and RCLK still stopped, as before DLL_EN
         tm = 1'b1;
         dout = 1'b0;
         #100 check("in reset with TM high");
