@@ -63,8 +63,10 @@ VINJECT inject 0 dc 0 ac 1
 * Allow a long first Newton solve
 * The six followers' 110 nA tails and long mirrors converge slowly. At slow_cold the
 * operating point needs about 200 iterations, and gmin and source stepping, which take
-* over after the default 100, settle on a false state.
-.options itl1=500
+* over after the default 100, settle on a false state. At ss, 0 C and 1.08 V with
+* best-case passives 500 were not enough, and the transient operating point that took over
+* left both loops without a crossing and VTH 22 mV off after 41 us.
+.options itl1=2000
 
 .control
 * A failed meas leaves its vector alone, so every figure starts at this mark

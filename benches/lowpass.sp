@@ -62,6 +62,11 @@ meas ac cross_inner when mag_inner = 0 fall=1
 meas ac margin_outer find phase_outer when mag_outer = 0 fall=1
 meas ac margin_inner find phase_inner when mag_inner = 0 fall=1
 
+* Keep the response for the datasheet
+let response_db = ratio
+let response_deg = cph(v(xfe.lpf) / v(xfe.env)) * 180 / pi
+wrdata lowpass_response.dat response_db response_deg
+
 * Print the figures
 if (gain_dc > -100 & gain_carrier > -200)
   let rejection = gain_dc - gain_carrier
