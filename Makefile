@@ -36,6 +36,11 @@ build/osdi/step_guard.osdi: benches/step_guard.va
 	mkdir -p build/osdi
 	openvaf $< -o $@
 
+# Test checker through the stock OpenROAD flow, timed at slow and fast
+.PHONY: flow
+flow:
+	$(PYTHON) -m kilar.flow
+
 # Draw the front-end core
 layout:
 	$(KLAYOUT_PYTHON) layout/front_end.py build/gds
