@@ -9,8 +9,9 @@ export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Kit Liberty at both corners
-# The flow repairs every corner it is given, so slow and fast are both loaded.
-export KIT_LIB_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+# The platform carries an older revision of the same Liberty. The kit's own is read here
+# so that the flow repairs against what the sign-off timing reads.
+KIT_LIB_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib
@@ -30,7 +31,8 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # Routing grid
-# The platform's tracks miss the cells' grid, and a looser layer adjustment routes faster.
+# The platform's tracks miss the cells' grid, so they are laid again on it, and global
+# routing keeps 30% of each layer free.
 export MAKE_TRACKS = $(DESIGN_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 
