@@ -394,3 +394,8 @@ The spread is the averaging slicer's own wander. A 40% or 60% one moves its bit'
 The carrier phase moves every pulse of a run together. 270 deg, where the keying edges fall on the carrier's negative peak, gives the widest pulses on average at every corner, 1 to 6 ns wider than the other three phases, and most of it lies in the low-pass crossing after the carrier switches off. The comparator's share is small (its two delays differ by -2.5 to +3.9 ns over corners and phases). At slow_cold the free VTH also sits about 1.7 mV under its held value through the pattern, which narrows every pulse there by about 5 ns.
 
 Three low-pass variants were tried on the same copy at typical to steepen the crossing against the ripple. All were worse. Both capacitors at 0.7 of their size raised the slope from 0.69 to 0.86 mV/ns but doubled the ripple, and gave +0.1 to +8.7 ns at 0 deg and +6.0 to +13.8 ns at 270 deg. A Q of 0.58 at the same C1 C2 product gave -6.3 to +16.2 ns, and both together -4.8 to +13.8 ns. With this attempt, the averager's offset redesign and the detector's recharge sweep, ``width_error_nominal``, ``carrier_phase_spread`` and ``duty_cycle_distortion`` have three recorded attempts. They stay open at their CI figures until the rest of the specification is built. A threshold that does not follow the pattern, a faster chain with less ripple (a full-wave detector would double the ripple frequency), or an averager slower than its row allows would be needed.
+
+Averager bench lost its operating point at a crossing
+-----------------------------------------------------
+
+At ss, 0 C and 1.08 V with best-case passives (the crossing ``slow_cold_high_crossed`` at its low supply end) the ``averager`` bench found no unity-gain crossing in its acquisition loop, and its offset row gave no value. The circuit was not at fault. Every stepping method failed within the 500 first iterations, and the transient operating point that ngspice falls back on ended with the 1 GH loop coils' currents unsettled, so the loop outputs sat at 0.09 and 0.82 V against a 0.515 V input, and the acquisition loop read -55 dB at 10 Hz. The same fallback left a transient averager's VTH at 0.24 V, and its offset read -22 mV after 41 us. With 2000 first iterations plain Newton converges there, and both loops give 84 and 89 deg, the offset 0.050 mV and the time constant 8.0 us (``signoff sim`` of the crossing, extracted averager). The figures at the three corners are unchanged.
