@@ -68,3 +68,11 @@ crossing.%: layout guards
 	signoff sim $(CROSSINGS) $(call bench_of,$*) --corner $(call corner_of,$*) \
 	  $(if $(filter front_end,$(call bench_of,$*)),--samples 0) \
 	  --out build/crossings/$(call bench_of,$*)/$(call corner_of,$*)
+
+# Datasheet table and curves from the last sign-off run in build/signoff
+RUN_NAME ?= the last sign-off run
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) -m kilar.datasheet doc/datasheet.rst "$(RUN_NAME)" \
+	  build/signoff/kilar/spec/values.csv build/signoff/front_end/spec/values.csv
+	$(PYTHON) -m kilar.plots build/signoff/kilar/spec doc

@@ -102,10 +102,14 @@ def dcd_histogram(spec, out):
     values = sample_figures(spec, "front_end", "typical", "dcd_ns")
     mean, sigma = values.mean(), values.std(ddof=1)
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    axis.axvspan(mean - 3 * sigma, mean + 3 * sigma, color="grey", alpha=0.15,
+                 label="mean and 3 sigma")
     axis.hist(values, bins=np.arange(-30, 34, 2), color="tab:blue", edgecolor="white")
     for bound in (-DCD_LIMIT_NS, DCD_LIMIT_NS):
-        axis.axvline(bound, color="tab:red", linestyle="--")
+        axis.axvline(bound, color="tab:red", linestyle="--",
+                     label="limit" if bound > 0 else None)
     axis.axvline(mean, color="black", linestyle=":")
+    axis.legend(fontsize=8)
     axis.set_xlabel("worst pulse-width error of each sample (ns)")
     axis.set_ylabel("samples")
     axis.set_title(f"{len(values)} samples at typical: mean {mean:.1f} ns, sigma {sigma:.1f} ns",
