@@ -22,9 +22,12 @@ IBIAS -> bias -> every block;  RSTN -> sequencer -> ACQ, DLL_EN
 | RSTN | in | active-low reset |
 | DOUT | out | NRZ data, changes on tap 36 rising, one bit of latency |
 | RCLK | out | recovered clock, buffered tap 18 |
+| TM | in | test mode, low holds the test checker clear |
+| LOCK | out | test checker seeded from seven decoded bits that are not all zero, static |
+| ERRCNT[7:0] | out | bits that differ from the checker's PRBS7 prediction, saturating at 255, static |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
-The test-mode pins TM, LOCK and ERRCNT[7:0] belong to the test checker, which is not built yet.
+`doc/datasheet.rst` gives the pins, the operating range, the start-up sequence, the test mode and every row with its value at each corner, its margin and its source, with the curves in `doc/`.
 
 ## Results
 
@@ -140,9 +143,28 @@ The window (minimum below 1,000 ns, maximum between 1,000 and 2,000 ns) holds at
 
 `make crossings` was started again with the drawn front end (commit 3e8d505) and stopped after the two slow_cold_high corners to free the machine for CI. There every row held, including the front end's carrier_phase_spread (5.2 ns), except width_error_nominal (+11.4 ns, pending as at the CI corners) and one averager run: at slow_cold_high_crossed and 1.08 V the averager bench found no unity-gain crossing in one of its loops, so its offset row gave no value there (pending row `crossing_averager`). The other four crossings are not run with the drawn front end. The reduced deck (bias, front end and sequencer) ran at ss/0 C/1.32 V and ff/70 C/1.08 V, four maximum steps each, with ACQ on the 4th and DLL_EN on the 8th PWM edge and every counter clock edge inside the comparator's guard window (`signoff sim` of commit 77e2759's benches, schematic).
 
+### Test mode
+
+The test checker (`rtl/test_checker.sv`) lets a production tester check the whole receiver with a PRBS7 pattern (x^7 + x^6 + 1) and two static outputs. You raise TM, release RSTN and key the carrier with the pattern. The checker waits 32 RCLK rising edges after its clear is released, so that the bits decoded while the loop locks are ignored (R2). It then loads seven decoded bits, refuses an all-zero window, raises LOCK and free-runs, so a flipped bit is counted once. A good part reads LOCK high and ERRCNT at 0 when the pattern ends. With DOUT stuck at 0, LOCK stays low. Lowering TM clears both outputs at once, and raising it again starts a new wait. The clear is asynchronous and its release is synchronised on RCLK, so the checker seeds after 34 edges.
+
+`make testmode` runs the Icarus reset test, which fails on any unknown LOCK or ERRCNT bit in reset, after the release and after a second reset, and six cocotb cases on Icarus: a clean stream, three flipped bits, saturation at 255, TM high from reset with 31 ones before the stream, DOUT stuck at 0, and TM dropped and raised again. The same benches are the `test_mode` bench of the sign-off. In `signoff sim signoff/kilar.toml test_mode` of commit ca80555 they gave 0 failures in 7 tests, with three flipped bits counted as 3, in about 2 s.
+
+### Test checker flow
+
+`make flow` (`kilar/flow.py`) takes the checker through the stock sg13g2_stdcell OpenROAD flow with the kit's slow and fast Liberty into `build/flow`, then times the routed netlist with its extracted parasitics in OpenSTA, one corner at a time, under a 5% early and late derate that the script reads back from the timer. RCLK is timed at 500 ns against 800 ns at the 1.25 Mb/s stretch rate. DOUT arrives 0.4 to 0.6 of a period after RCLK rises, since it changes on tap 36. RSTN, TM, LOCK and ERRCNT are static and bounded by one period with no hold check. The same script is the `flow` bench of the sign-off. Figures from `signoff sim signoff/kilar.toml flow` of commit c9c6325:
+
+| figure | slow | fast | limit |
+|---|---|---|---|
+| setup slack | 196.5 ns | 197.4 ns | at least 0 |
+| hold slack | 0.290 ns | 0.122 ns | at least 0 |
+| route violations | 0 | | 0 |
+| derate | 5.0% | | at least 5% |
+
+The routed checker has 139 cells besides fill (30 flip-flops and 9 clock buffers among them) and 2,622 um2 of cell area in a 124.3 um square die. The flow takes about 70 s with two threads. Both corners are timed with the platform's one set of nominal extraction rules, and KLayout DRC and LVS are not run on its GDS. The worst hold path is the clear's two-stage synchroniser.
+
 ## Using it
 
-You need `ngspice` (45), OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is `SIGNOFF PASS` signs the design off. A last line of `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which CI prints.
+You need `ngspice` (45), OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy, scipy, matplotlib, cocotb and pytest, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is `SIGNOFF PASS` signs the design off. A last line of `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which CI prints.
 
 | command | what it does |
 |---|---|
@@ -153,6 +175,10 @@ You need `ngspice` (45), OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 
 | `make crossings` | runs every block's shortest bench at the supply crossings into `build/crossings/` (outside CI; `make -k -j2 crossings` runs two at a time) |
 | `make corners` | runs every bench at every corner, with the mismatch run of the front end |
 | `make stimuli` | writes the stimuli in `tests/cases/` again from `kilar/stimulus.py` |
+| `make testmode` | runs the test checker's Icarus reset test and its cocotb cases |
+| `make flow` | takes the test checker through the OpenROAD flow and times it at the slow and fast corners |
+| `make model` | runs the Python model over 10^6 bits at typical and prints the bit-error rate and the edge-margin histogram |
+| `make datasheet` | writes the datasheet's table and curves from the last sign-off run in `build/signoff/` (`RUN_NAME="..."` names that run in the table) |
 
 `.ci/run` installs what the tests need, checks that the committed stimuli equal freshly generated ones, prints the pending list and runs `make test`.
 
@@ -167,7 +193,10 @@ You need `ngspice` (45), OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 
 | `signoff/` | the copy of the locked limits, the configurations of the receiver and of the drawn core, and the pending list |
 | `layout/` | the klayout.db script that draws the front-end core |
 | `crossings/` | the configuration of the supply crossings and of the two study decks of the receiver's transient (`toggle`, one flip-flop, and `reduced_receiver`, bias, front end and sequencer), which CI does not run |
-| `doc/` | the design review, the notes on design failures and the layout plot |
+| `rtl/` | the test checker in SystemVerilog |
+| `flow/` | the checker's settings and constraints for the OpenROAD flow, and its timing script |
+| `model/` | the Python model of the receiver |
+| `doc/` | the datasheet and its curves, the design review, the notes on design failures and the layout plot |
 
 ## Run times
 
