@@ -44,7 +44,7 @@ Findings on the plan
      - Starved stages driving starved stages switch one threshold from the far rail, so no single floor current keeps the maximum delay between one and two periods at every corner.
      - blocks lock range
      - Each stage is a starved inverter followed by a plain inverter, so every node switches near mid-supply.
-     - ``delay_line`` at every corner
+     - ``delay_line`` at every corner; the project row max_delay_window at both supply ends
    * - R7
      - A sharp reference edge against ramped taps moves tap k by (36 - k)/36 of the ramp difference.
      - erodes margin
@@ -152,8 +152,8 @@ These come from the second reading of the first cut in the plan review.
      - the fault run of ``signoff/kilar.toml`` (lowpass_phase_margin)
    * - 3
      - A fault in a block that the model characterises moves both terms of model_agreement, and model_errors_15pct is a stretch row, so neither model row can catch the model fault.
-     - Not built yet, with the model. The fault will sit in a schematic block that the model reads and be caught by a short block row.
-     - pending row ``fault_circuit_model``
+     - The fault ``large_stage_capacitor`` draws a line stage's timing capacitor 8 by 8 um in place of 7 by 7 um, in the schematic delay stage that the model bench characterises, and the project row max_delay_window catches it. The model bench prints the stage delay that it reads.
+     - the fault run of ``signoff/kilar.toml`` (max_delay_window), and the model bench on the patched copy (README)
    * - 4
      - receiver_fast had no cap and the receiver ran 95 us, while lock at bit 40, 60 checked bits and one bit of latency need about 103 us.
      - The receiver runs 103 us and both receiver benches have a cap (85 and 80 minutes). The 40 minutes a corner are not met (R11).
@@ -237,8 +237,8 @@ Cases of the second reading of the corners review
      - README run-time table
    * - 4
      - The model fault planned on max_delay at slow_cold no longer catches a line stage's timing capacitor.
-     - Taken with the model, which is not built yet: a project row from R6's window at both supply ends will catch it.
-     - pending row ``fault_circuit_model``, with the model's issue
+     - The project row max_delay_window holds the line's floor to R6's window, 1.2 to 1.8 us, at 1.08 and 1.32 V at every corner. The landed line gives 1,250 to 1,611 ns, and the patched line 1,891 and 2,019 ns at slow_cold (``signoff sim`` of the delay-line bench on the patched copy).
+     - the fault run of ``signoff/kilar.toml`` (max_delay_window)
    * - 5
      - Hand-written flip-flops remove the kit cells' internal nodes that receiver_fast presets.
      - The change was reviewed before the swap (above), and receiver_fast presets the new cells' storage nodes.
