@@ -123,25 +123,27 @@ The plot is generated: `python3 layout/plot_layout.py` writes it from the GDS of
 
 ### Supply crossings
 
-`make crossings` runs the delay line, buffer, low-pass, averager and comparator benches and one front-end sample at the crossings of the specification's ranges, from `crossings/kilar.toml`, which CI does not run. The line's delays (ns, `signoff sim` of the line of this commit, schematic):
+`make crossings` runs the delay line, buffer, low-pass, averager and comparator benches and one front-end sample at the crossings of the specification's ranges, from `crossings/kilar.toml`, which CI does not run. The figures below come from `make -k -j3 crossings` of commit 5c8e74c, with the envelope detector, low-pass, averager and comparator extracted from their drawn layout and the rest on schematics:
 
-| corner | process, temperature, supply, passives | minimum delay | maximum delay |
-|---|---|---|---|
-| slow_cold_high | ss, 0 C, 1.32 V, wcs | 700 | 1611 |
-| slow_cold_high_crossed | ss, 0 C, 1.32 V, bcs | 581 | 1371 |
-| fast_hot_low | ff, 70 C, 1.08 V, bcs | 549 | 1250 |
-| fast_hot_low_crossed | ff, 70 C, 1.08 V, wcs | 656 | 1465 |
-| slow_cold_crossed | ss, 0 C, 1.08 V, bcs | 553 | 1281 |
-| fast_hot_crossed | ff, 70 C, 1.32 V, wcs | 720 | 1621 |
+| corner | process, temperature, supply, passives | minimum delay (ns) | maximum delay (ns) | filter rejection | averager tau | hysteresis | width error, worst phase | phase spread |
+|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | ss, 0 C, 1.32 V, wcs | 700 | 1611 | 31.9 dB | 9.2 us | 8.3 mV | +11.4 ns | 5.2 ns |
+| slow_cold_high_crossed | ss, 0 C, 1.32 V, bcs | 581 | 1371 | 28.3 dB | 7.5 us | 8.3 mV | +9.0 ns | 6.0 ns |
+| fast_hot_low | ff, 70 C, 1.08 V, bcs | 549 | 1250 | 30.3 dB | 6.8 us | 6.3 mV | +11.6 ns | 3.6 ns |
+| fast_hot_low_crossed | ff, 70 C, 1.08 V, wcs | 656 | 1465 | 34.0 dB | 8.3 us | 6.3 mV | +15.4 ns | 5.1 ns |
+| slow_cold_crossed | ss, 0 C, 1.08 V, bcs | 553 | 1281 | 28.6 dB | 8.0 us | 6.6 mV | -7.8 ns | 5.3 ns |
+| fast_hot_crossed | ff, 70 C, 1.32 V, wcs | 720 | 1621 | 33.8 dB | 7.9 us | 8.1 mV | +14.9 ns | 4.9 ns |
 
-The window (minimum below 1,000 ns, maximum between 1,000 and 2,000 ns) holds at every crossing, with at least 250 ns of margin. The buffer's phase margin is 87.6 to 92.0 deg at all nine corners, and the low-pass and averager rows hold at every crossing. The front-end figures at the crossings were taken before the comparator and averager changes and must be run again. The whole receiver, with the front end simulated from its drawn layout, starts up and decodes at the two supply crossings (`signoff sim crossings/kilar.toml receiver` of commit 475c5b4 with the drawn cells, outside CI):
+The delays at each crossing's other supply end lie between the same bounds (549 to 733 ns and 1,250 to 1,621 ns over all twelve), so the window (minimum below 1,000 ns, maximum between 1,000 and 2,000 ns, and the floor's own window of 1,200 to 1,800 ns) holds everywhere. The buffer's phase margin is 87.6 to 92.0 deg, the low-pass's 68.2 to 69.3 deg and the averager's 83.2 to 84.7 deg, the averager's offset stays within 0.053 mV at both supply ends, and the comparator's offset within 0.044 mV. Two front-end rows miss at the crossings. The width error misses as at the locked corners (pending). The carrier-phase spread is 6.03 ns at slow_cold_high_crossed against its 6 ns, met at the other crossings and at the locked corners (pending row `crossing_phase_spread`). The averager bench first found no operating point at slow_cold_high_crossed and 1.08 V, which was the bench's (design-failure notes).
+
+The whole receiver, with the front end simulated from its drawn layout, starts up and decodes at the two supply crossings (`signoff sim crossings/kilar.toml receiver` of commit 475c5b4 with the drawn cells, outside CI):
 
 | corner | bit errors in 60 | lock | line delay at lock | phase error | supply current | Newton iterations |
 |---|---|---|---|---|---|---|
 | slow_cold_high (ss, 0 C, 1.32 V) | 0 | bit 28 | 0.9997 periods | -0.34 ns | 75.9 uA | 917,506 |
 | fast_hot_low (ff, 70 C, 1.08 V) | 0 | bit 19 | 0.9989 periods | -1.06 ns | 81.4 uA | 779,764 |
 
-`make crossings` was started again with the drawn front end (commit 3e8d505) and stopped after the two slow_cold_high corners to free the machine for CI. There every row held, including the front end's carrier_phase_spread (5.2 ns), except width_error_nominal (+11.4 ns, pending as at the CI corners) and one averager run: at slow_cold_high_crossed and 1.08 V the averager bench found no unity-gain crossing in one of its loops, so its offset row gave no value there (pending row `crossing_averager`). The other four crossings are not run with the drawn front end. The reduced deck (bias, front end and sequencer) ran at ss/0 C/1.32 V and ff/70 C/1.08 V, four maximum steps each, with ACQ on the 4th and DLL_EN on the 8th PWM edge and every counter clock edge inside the comparator's guard window (`signoff sim` of commit 77e2759's benches, schematic).
+The reduced deck (bias, front end and sequencer) ran at ss/0 C/1.32 V and ff/70 C/1.08 V, four maximum steps each, with ACQ on the 4th and DLL_EN on the 8th PWM edge and every counter clock edge inside the comparator's guard window (`signoff sim` of commit 77e2759's benches, schematic).
 
 ### Test mode
 
