@@ -1,0 +1,87 @@
+"""Front-end pattern through the model"""
+
+import numpy as np
+
+from kilar import measure
+from model import chain, slicer
+
+PHASES_DEG = (0, 90, 180, 270)
+LEAD_BITS = 8
+RELEASE_S = 3e-6
+EDGE_S = 1e-9
+PERIOD_S = 1e-6
+
+
+def zero_train(bits):
+    """Return starts and widths of a run of zeros."""
+    starts = np.arange(bits) * PERIOD_S
+    return starts, np.full(bits, PERIOD_S / 2)
+
+
+def simulate(starts, widths, parameters, phases_deg=PHASES_DEG, offset_v=0.0):
+    """Return (times, lpf, vth, rises, falls) of a pattern at each carrier phase.
+
+    The front-end bench starts every phase from the state that zeros settle,
+    with VTH held at its settled mean through the first 3 us. The model runs
+    eight zeros ahead of the pattern to settle the tank, detector and low-pass,
+    starts the pre-average node at the zeros' mean and holds VTH at that mean
+    plus the follower's offset until 3 us. offset_v adds an input offset to
+    the comparator, which moves both trip points.
+    """
+    lead = LEAD_BITS * PERIOD_S
+    lead_starts, lead_widths = zero_train(LEAD_BITS)
+    all_starts = np.concatenate([lead_starts, np.asarray(starts) + lead])
+    all_widths = np.concatenate([lead_widths, widths])
+    end = lead + (np.max(starts) // PERIOD_S + 1) * PERIOD_S
+    times = np.arange(0.0, end + chain.STEP / 2, chain.STEP)
+
+    # Filtered envelope at every phase
+    amplitude = chain.keyed_amplitude(times, all_starts, all_widths, chain.keyed_down_level(parameters))
+    phases = np.radians(np.asarray(phases_deg, dtype=float))
+    lpf = chain.filtered_envelope(times, amplitude, phases, parameters)
+
+    # Threshold settled on the last lead-in zero
+    last_zero = (times >= lead - PERIOD_S) & (times < lead)
+    mean = lpf[last_zero].mean(axis=0)
+    release = int(round((lead + RELEASE_S) / chain.STEP))
+    vth = slicer.threshold(lpf, parameters, mean, mean + parameters["averager_offset_v"], release)
+
+    # Slice each phase
+    shifted = dict(parameters)
+    shifted["comparator_trip_fall_v"] += offset_v
+    shifted["comparator_trip_rise_v"] += offset_v
+    keep = times >= lead
+    rises, falls = [], []
+    for column in range(len(phases)):
+        rise, fall = slicer.slice_waveform(times, lpf[:, column] - vth[:, column], shifted)
+        rises.append(rise[rise >= lead] - lead)
+        falls.append(fall[fall >= lead] - lead)
+    return times[keep] - lead, lpf[keep], vth[keep], rises, falls
+
+
+def waveform(times, vth, rises, falls, supply):
+    """Return a front-end waveform as the bench writes it, with 1 ns PWM edges."""
+    events = sorted([(time, 1.0) for time in rises] + [(time, 0.0) for time in falls])
+    corner_times, levels = [times[0]], [0.0]
+    level = 0.0
+    for time, new in events:
+        corner_times += [time - EDGE_S / 2, time + EDGE_S / 2]
+        levels += [level, new]
+        level = new
+    corner_times.append(times[-1])
+    levels.append(level)
+    grid = np.union1d(times, np.array(corner_times))
+    pwm = np.interp(grid, corner_times, levels) * supply
+    return {"time": grid, "pwm": pwm, "vth": np.interp(grid, times, vth),
+            "vdd": np.full(grid.shape, supply)}
+
+
+def figures(path, parameters, offset_v=0.0):
+    """Return the front-end figures of the model on a pattern file, as measured on the bench."""
+    starts, widths, measured = measure.read_pattern(path)
+    times, _, vth, rises, falls = simulate(starts, widths, parameters, offset_v=offset_v)
+    waveforms = [waveform(times, vth[:, column], rises[column], falls[column], parameters["supply_v"])
+                 for column in range(len(rises))]
+    result = measure.front_end_figures(waveforms, starts, widths, measured)
+    errors = [measure.pulse_errors(shape, starts, widths, measured) for shape in waveforms]
+    return result, errors
