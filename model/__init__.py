@@ -1,0 +1,1 @@
+"""KILAR behavioural model"""

@@ -129,9 +129,47 @@ def lowpass_transfer(parameters):
 
 
 def lowpass(envelope, parameters):
-    """Return LPF, the envelope through the gm-C low-pass."""
-    numerator, denominator = lowpass_transfer(parameters)
-    return digital_filter(numerator, denominator, envelope)
+    """Return LPF, the envelope through the gm-C low-pass with slewing OTAs.
+
+    The biquad's OTAs each give S C tanh(v / V), where S is the OTA's slew
+    rate into its capacitor and S / V its small-signal gm over C, so that
+    C1 dm/dt = gm1 (G env - lpf) and C2 dlpf/dt = gm2 (m - lpf) set w0 and Q of
+    the fitted transfer function: gm1 / C1 = w0 Q and gm2 / C2 = w0 / Q. The
+    first OTA slews faster in one direction by the asymmetry share. The pole
+    and zero above the biquad follow as a linear filter. Each step is Heun's.
+    """
+    natural = 2 * np.pi * parameters["lowpass_f0_hz"]
+    quality = parameters["lowpass_q"]
+    first_slew = parameters["lowpass_slew1_v_per_s"]
+    second_slew = parameters["lowpass_slew2_v_per_s"]
+    asymmetry = parameters["lowpass_slew_asymmetry"]
+    first_range = first_slew / (natural * quality)
+    second_range = second_slew * quality / natural
+    source = parameters["lowpass_gain"] * envelope
+
+    def rates(middle, output, value):
+        drive = (value - output) / first_range
+        return (first_slew * np.tanh(drive) * (1 + asymmetry * np.sign(drive)),
+                second_slew * np.tanh((middle - output) / second_range))
+
+    # Integrate from the steady state of the first sample
+    middle = np.array(source[0], dtype=float)
+    output = np.array(source[0], dtype=float)
+    result = np.empty_like(source)
+    last = len(source) - 1
+    for index in range(len(source)):
+        first = rates(middle, output, source[index])
+        middle_end = middle + STEP * first[0]
+        output_end = output + STEP * first[1]
+        second = rates(middle_end, output_end, source[min(index + 1, last)])
+        middle = middle + 0.5 * STEP * (first[0] + second[0])
+        output = output + 0.5 * STEP * (first[1] + second[1])
+        result[index] = output
+
+    # Pole and zero above the biquad
+    pole = 2 * np.pi * parameters["lowpass_pole_hz"]
+    zero = 2 * np.pi * parameters["lowpass_zero_hz"]
+    return digital_filter([1 / zero, 1.0], [1 / pole, 1.0], result)
 
 
 def filtered_envelope(times, amplitude, phase, parameters):

@@ -188,7 +188,44 @@ def lowpass_parameters(folder):
     result = least_squares(residual, [1.0, 2.0, 0.7, 10.0, 12.0],
                            bounds=([0.5, 0.2, 0.3, 1.0, 1.0], [1.5, 20.0, 3.0, 500.0, 500.0]))
     fitted = dict(zip(names, (result.x * scale).tolist()))
+    fitted.update(fit_lowpass_slew(folder, fitted))
     return fitted, float(np.max(np.abs(result.fun)))
+
+
+def fit_lowpass_slew(folder, linear):
+    """Fit the OTAs' slew rates and asymmetry to the low-pass's large steps.
+
+    The small-signal parameters stay as the AC fit gave them. The DC level of
+    LPF is matched at the first sample, since the OTAs' offsets do not enter
+    the model (the threshold follows LPF).
+    """
+    raw = read_columns(Path(folder) / "lowpass_step.dat", ["time", "env", "lpf"])
+    grid = np.arange(raw["time"][0], raw["time"][-1], FIT_STEP)
+    envelope = np.interp(grid, raw["time"], raw["env"])
+    lpf = np.interp(grid, raw["time"], raw["lpf"])
+    names = ["lowpass_slew1_v_per_s", "lowpass_slew2_v_per_s", "lowpass_slew_asymmetry"]
+    scale = np.array([1e6, 1e6, 1.0])
+    deltas = np.array([0.01, 0.01, 0.002])
+
+    def run(columns):
+        columns = np.atleast_2d(columns)
+        parameters = dict(linear)
+        parameters.update({name: columns[:, index] * scale[index] for index, name in enumerate(names)})
+        output = chain.lowpass(np.repeat(envelope[:, None], len(columns), axis=1), parameters)
+        return output - output[:1] + lpf[0]
+
+    def residual(values):
+        return run(values)[:, 0] - lpf
+
+    def jacobian(values):
+        columns = [values] + [values + np.eye(len(values))[index] * deltas[index]
+                              for index in range(len(values))]
+        runs = run(np.array(columns))
+        return (runs[:, 1:] - runs[:, :1]) / deltas[None, :]
+
+    result = least_squares(residual, [2.0, 2.0, 0.0], jac=jacobian,
+                           bounds=([0.05, 0.05, -0.5], [50.0, 50.0, 0.5]))
+    return {name: float(result.x[index] * scale[index]) for index, name in enumerate(names)}
 
 
 # Averager

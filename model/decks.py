@@ -94,9 +94,10 @@ def run(name, title, includes=(), params=None, mismatch=False, folder=None):
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
+        # Each count runs from the last reset, and the deck prints one before every reset
         match = ITERATIONS.match(line)
         if match:
-            iterations = int(match.group(1))
+            iterations += int(match.group(1))
     if iterations == 0:
         raise DeckError(f"{name}: no iteration count in {log}")
     return figures, iterations

@@ -33,6 +33,9 @@ SPECIFICATION = {
     "lowpass_q": ("1", True),
     "lowpass_pole_hz": ("Hz", True),
     "lowpass_zero_hz": ("Hz", True),
+    "lowpass_slew1_v_per_s": ("V/s", True),
+    "lowpass_slew2_v_per_s": ("V/s", True),
+    "lowpass_slew_asymmetry": ("1", False),
     # Averager
     "averager_pre_tau_s": ("s", True),
     "averager_tau_s": ("s", True),

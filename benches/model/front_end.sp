@@ -46,6 +46,7 @@ XAND pwma pwm vdd vdd 0 sg13g2_and2_1
 .ic v(xfe.vth)={vth0} v(xfe.xavg.avg)={avg0} v(xfe.lpf)={lpf0} v(xfe.xlpf.mid)={mid0}
 + v(xfe.env)={env0} v(xfe.xdet.hold)={hold0}
 .save v(pwm) v(xfe.vth) v(vdd) v(xfe.lpf) v(xfe.xavg.avg) v(xfe.xlpf.mid) v(xfe.env) v(xfe.xdet.hold)
++ v(xfe.xdet.gate) v(rfin)
 
 .control
 set wr_singlescale
@@ -139,7 +140,11 @@ foreach angle 0 90 180 270
   let vth = v(xfe.vth)
   let vdd = v(vdd)
   let lpf = v(xfe.lpf)
-  wrdata front_end_phase{$index}.dat pwm vth vdd lpf
+  let env = v(xfe.env)
+  let hold = v(xfe.xdet.hold)
+  let gate = v(xfe.xdet.gate)
+  let rfin = v(rfin)
+  wrdata front_end_phase{$index}.dat pwm vth vdd lpf env hold gate rfin
   let next = $index + 1
   set index = $&next
 end
