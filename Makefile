@@ -5,7 +5,7 @@ LAYOUT_CONFIG = signoff/front_end.toml
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RUN = build/signoff/kilar.sim.receiver/spec/receiver/typical
 
-.PHONY: sim corners test pytest signoff stimuli layout guards
+.PHONY: sim corners test pytest signoff stimuli layout guards model
 
 # Receiver at typical, decoded bits against the sent ones
 sim: layout guards
@@ -14,6 +14,10 @@ sim: layout guards
 
 # Every bench at every corner, with the mismatch run of the front end
 corners: signoff
+
+# Python model over 10^6 bits at typical, with the edge-margin histogram
+model:
+	$(PYTHON) -m model ber --parameters model/typical.json --bits 1000000 --plot doc/model_edge_margin.png
 
 # Regenerate the committed stimuli
 stimuli:
