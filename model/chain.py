@@ -107,9 +107,9 @@ def hold(gate_voltage, parameters, start=None):
     return output
 
 
-def smooth(hold_voltage, parameters):
+def smooth(hold_voltage, parameters, start=None):
     """Return ENV, the hold node through the detector's output RC."""
-    return digital_filter([1.0], [parameters["smoothing_tau_s"], 1.0], hold_voltage)
+    return digital_filter([1.0], [parameters["smoothing_tau_s"], 1.0], hold_voltage, start)
 
 
 def lowpass_transfer(parameters):
@@ -128,8 +128,16 @@ def lowpass_transfer(parameters):
     return numerator, denominator
 
 
-def lowpass(envelope, parameters):
-    """Return LPF, the envelope through the gm-C low-pass with slewing OTAs.
+def lowpass(envelope, parameters, start=None):
+    """Return LPF, the envelope through the gm-C low-pass with slewing OTAs."""
+    return lowpass_run(envelope, parameters, start)[0]
+
+
+def lowpass_run(envelope, parameters, start=None):
+    """Return LPF and the final (middle, output) state of the low-pass.
+
+    start holds the (middle, output) state at the first sample; without it the
+    filter starts in the steady state of the first sample.
 
     The biquad's OTAs each give S C tanh(v / V), where S is the OTA's slew
     rate into its capacitor and S / V its small-signal gm over C, so that
@@ -152,9 +160,11 @@ def lowpass(envelope, parameters):
         return (first_slew * np.tanh(drive) * (1 + asymmetry * np.sign(drive)),
                 second_slew * np.tanh((middle - output) / second_range))
 
-    # Integrate from the steady state of the first sample
-    middle = np.array(source[0], dtype=float)
-    output = np.array(source[0], dtype=float)
+    # Integrate from the given state or the steady state of the first sample
+    if start is None:
+        start = (source[0], source[0])
+    middle = np.array(start[0], dtype=float)
+    output = np.array(start[1], dtype=float)
     result = np.empty_like(source)
     last = len(source) - 1
     for index in range(len(source)):
@@ -169,10 +179,22 @@ def lowpass(envelope, parameters):
     # Pole and zero above the biquad
     pole = 2 * np.pi * parameters["lowpass_pole_hz"]
     zero = 2 * np.pi * parameters["lowpass_zero_hz"]
-    return digital_filter([1 / zero, 1.0], [1 / pole, 1.0], result)
+    return digital_filter([1 / zero, 1.0], [1 / pole, 1.0], result), middle, output
 
 
-def filtered_envelope(times, amplitude, phase, parameters):
-    """Return LPF for keyed amplitudes and carrier phases, a column for each."""
+def filtered_envelope(times, amplitude, phase, parameters, start=None, states=False):
+    """Return LPF for keyed amplitudes and carrier phases, a column for each.
+
+    start presets the hold node, ENV and the low-pass, as the front-end bench
+    presets them at a bit boundary, while the tank starts empty and the gate at
+    its bias. With states, the final (hold, env, middle, lpf) comes back too.
+    """
+    start = start or {}
     rfin = tank(times, amplitude, phase, parameters)
-    return lowpass(smooth(hold(gate(rfin, parameters), parameters), parameters), parameters)
+    hold_voltage = hold(gate(rfin, parameters), parameters, start.get("hold"))
+    envelope = smooth(hold_voltage, parameters, start.get("env"))
+    lowpass_start = (start["middle"], start["lpf"]) if "lpf" in start else None
+    lpf, middle, _ = lowpass_run(envelope, parameters, lowpass_start)
+    if not states:
+        return lpf
+    return lpf, {"hold": hold_voltage[-1], "env": envelope[-1], "middle": middle, "lpf": lpf[-1]}

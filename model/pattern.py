@@ -21,42 +21,44 @@ def zero_train(bits):
 def simulate(starts, widths, parameters, phases_deg=PHASES_DEG, offset_v=0.0):
     """Return (times, lpf, vth, rises, falls) of a pattern at each carrier phase.
 
-    The front-end bench starts every phase from the state that zeros settle,
-    with VTH held at its settled mean through the first 3 us. The model runs
-    eight zeros ahead of the pattern to settle the tank, detector and low-pass,
-    starts the pre-average node at the zeros' mean and holds VTH at that mean
-    plus the follower's offset until 3 us. offset_v adds an input offset to
-    the comparator, which moves both trip points.
+    The run follows the front-end bench. Zeros first settle the detector and
+    low-pass, and the pattern then starts at a bit boundary from their final
+    state with the tank empty and the detector's gate at its bias, as the
+    bench's presets leave them. VTH is held at the zeros' mean plus the
+    follower's offset through the first 3 us, while the pre-average node runs
+    on from its settled state. offset_v adds an input offset to the
+    comparator, which moves both trip points.
     """
-    lead = LEAD_BITS * PERIOD_S
-    lead_starts, lead_widths = zero_train(LEAD_BITS)
-    all_starts = np.concatenate([lead_starts, np.asarray(starts) + lead])
-    all_widths = np.concatenate([lead_widths, widths])
-    end = lead + (np.max(starts) // PERIOD_S + 1) * PERIOD_S
-    times = np.arange(0.0, end + chain.STEP / 2, chain.STEP)
-
-    # Filtered envelope at every phase
-    amplitude = chain.keyed_amplitude(times, all_starts, all_widths, chain.keyed_down_level(parameters))
     phases = np.radians(np.asarray(phases_deg, dtype=float))
-    lpf = chain.filtered_envelope(times, amplitude, phases, parameters)
+    low = chain.keyed_down_level(parameters)
 
-    # Threshold settled on the last lead-in zero
-    last_zero = (times >= lead - PERIOD_S) & (times < lead)
-    mean = lpf[last_zero].mean(axis=0)
-    release = int(round((lead + RELEASE_S) / chain.STEP))
-    vth = slicer.threshold(lpf, parameters, mean, mean + parameters["averager_offset_v"], release)
+    # Settle on zeros
+    lead_starts, lead_widths = zero_train(LEAD_BITS)
+    lead_times = np.arange(0.0, LEAD_BITS * PERIOD_S, chain.STEP)
+    amplitude = chain.keyed_amplitude(lead_times, lead_starts, lead_widths, low)
+    lead_lpf, states = chain.filtered_envelope(lead_times, amplitude, phases, parameters, states=True)
+    last_zero = lead_times >= (LEAD_BITS - 1) * PERIOD_S
+    mean = lead_lpf[last_zero].mean(axis=0)
+    average = slicer.first_order(lead_lpf, parameters["averager_pre_tau_s"], mean)[-1]
+
+    # Pattern from the settled state
+    end = (np.max(starts) // PERIOD_S + 1) * PERIOD_S
+    times = np.arange(0.0, end + chain.STEP / 2, chain.STEP)
+    amplitude = chain.keyed_amplitude(times, starts, widths, low)
+    lpf = chain.filtered_envelope(times, amplitude, phases, parameters, start=states)
+    release = int(round(RELEASE_S / chain.STEP))
+    vth = slicer.threshold(lpf, parameters, average, mean + parameters["averager_offset_v"], release)
 
     # Slice each phase
     shifted = dict(parameters)
     shifted["comparator_trip_fall_v"] += offset_v
     shifted["comparator_trip_rise_v"] += offset_v
-    keep = times >= lead
     rises, falls = [], []
     for column in range(len(phases)):
         rise, fall = slicer.slice_waveform(times, lpf[:, column] - vth[:, column], shifted)
-        rises.append(rise[rise >= lead] - lead)
-        falls.append(fall[fall >= lead] - lead)
-    return times[keep] - lead, lpf[keep], vth[keep], rises, falls
+        rises.append(rise)
+        falls.append(fall)
+    return times, lpf, vth, rises, falls
 
 
 def waveform(times, vth, rises, falls, supply):
