@@ -250,13 +250,38 @@ def fit_averager_step(path, poles):
     return result.x * 1e-6, float(np.sqrt(np.mean(result.fun ** 2)))
 
 
+def fit_acquisition_step(path, step_time=1e-6):
+    """Fit the time constant and offset of the averager in acquisition; return (tau, offset, rms error).
+
+    The run starts from the normal mode's state, so the acquisition offset is
+    still settling at the start. The fit therefore takes the 10 mV step alone,
+    from 0.1 us before it, as one pole from the threshold's level there onto
+    the input plus a constant offset.
+    """
+    data = read_columns(path, ["time", "input", "vth"])
+    times = np.arange(step_time - 0.1e-6, data["time"][-1], 10e-9)
+    source = np.interp(times, data["time"], data["input"])
+    vth = np.interp(times, data["time"], data["vth"])
+
+    def response(values):
+        tau, offset = values[0] * 1e-6, values[1] * 1e-3
+        decay = np.exp(-10e-9 / tau)
+        output, _ = signal.lfilter([1 - decay], [1, -decay], source + offset, zi=[decay * vth[0]])
+        return output
+
+    result = least_squares(lambda values: response(values) - vth, [1.0, 0.0],
+                           bounds=([0.01, -50.0], [100.0, 50.0]))
+    return result.x[0] * 1e-6, result.x[1] * 1e-3, float(np.sqrt(np.mean(result.fun ** 2)))
+
+
 def averager_parameters(folder, figures):
     """Return the averager's two time constants, pre-average pole and offset."""
     folder = Path(folder)
     (pre_tau, tau), normal_error = fit_averager_step(folder / "averager_normal.dat", 2)
-    (acquire_tau,), acquire_error = fit_averager_step(folder / "averager_acquire.dat", 1)
+    acquire_tau, acquire_offset, acquire_error = fit_acquisition_step(folder / "averager_acquire.dat")
     parameters = {"averager_pre_tau_s": pre_tau, "averager_tau_s": tau,
                   "averager_acquire_tau_s": acquire_tau,
+                  "averager_acquire_offset_v": acquire_offset,
                   "averager_offset_v": figures["offset_mv"] * 1e-3}
     errors = {"averager_fit_rms_mv": normal_error * 1e3,
               "averager_acquire_fit_rms_mv": acquire_error * 1e3}

@@ -40,6 +40,7 @@ SPECIFICATION = {
     "averager_pre_tau_s": ("s", True),
     "averager_tau_s": ("s", True),
     "averager_acquire_tau_s": ("s", True),
+    "averager_acquire_offset_v": ("V", False),
     "averager_offset_v": ("V", False),
     # Comparator
     "comparator_trip_fall_v": ("V", False),

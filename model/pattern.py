@@ -18,7 +18,7 @@ def zero_train(bits):
     return starts, np.full(bits, PERIOD_S / 2)
 
 
-def simulate(starts, widths, parameters, phases_deg=PHASES_DEG, offset_v=0.0):
+def simulate(starts, widths, parameters, phases_deg=PHASES_DEG):
     """Return (times, lpf, vth, rises, falls) of a pattern at each carrier phase.
 
     The run follows the front-end bench. Zeros first settle the detector and
@@ -26,8 +26,7 @@ def simulate(starts, widths, parameters, phases_deg=PHASES_DEG, offset_v=0.0):
     state with the tank empty and the detector's gate at its bias, as the
     bench's presets leave them. VTH is held at the zeros' mean plus the
     follower's offset through the first 3 us, while the pre-average node runs
-    on from its settled state. offset_v adds an input offset to the
-    comparator, which moves both trip points.
+    on from its settled state.
     """
     phases = np.radians(np.asarray(phases_deg, dtype=float))
     low = chain.keyed_down_level(parameters)
@@ -50,12 +49,9 @@ def simulate(starts, widths, parameters, phases_deg=PHASES_DEG, offset_v=0.0):
     vth = slicer.threshold(lpf, parameters, average, mean + parameters["averager_offset_v"], release)
 
     # Slice each phase
-    shifted = dict(parameters)
-    shifted["comparator_trip_fall_v"] += offset_v
-    shifted["comparator_trip_rise_v"] += offset_v
     rises, falls = [], []
     for column in range(len(phases)):
-        rise, fall = slicer.slice_waveform(times, lpf[:, column] - vth[:, column], shifted)
+        rise, fall = slicer.slice_waveform(times, lpf[:, column] - vth[:, column], parameters)
         rises.append(rise)
         falls.append(fall)
     return times, lpf, vth, rises, falls
@@ -78,10 +74,10 @@ def waveform(times, vth, rises, falls, supply):
             "vdd": np.full(grid.shape, supply)}
 
 
-def figures(path, parameters, offset_v=0.0):
+def figures(path, parameters):
     """Return the front-end figures of the model on a pattern file, as measured on the bench."""
     starts, widths, measured = measure.read_pattern(path)
-    times, _, vth, rises, falls = simulate(starts, widths, parameters, offset_v=offset_v)
+    times, _, vth, rises, falls = simulate(starts, widths, parameters)
     waveforms = [waveform(times, vth[:, column], rises[column], falls[column], parameters["supply_v"])
                  for column in range(len(rises))]
     result = measure.front_end_figures(waveforms, starts, widths, measured)

@@ -61,13 +61,13 @@ def averager_matrices(parameters, acquire=False):
     """Return the averager's state matrices for the state (AVG, VTH) and input (LPF, 1).
 
     In normal mode AVG = LPF / (1 + s tp) and VTH = (AVG + Vos) / (1 + s t). In
-    acquisition the follower is fast and VTH = LPF / (1 + s ta).
+    acquisition the follower is fast and VTH = (LPF + Va) / (1 + s ta).
     """
     pre = parameters["averager_pre_tau_s"]
     if acquire:
         tau = parameters["averager_acquire_tau_s"]
         a = np.array([[-1 / pre, 0.0], [0.0, -1 / tau]])
-        b = np.array([[1 / pre, 0.0], [1 / tau, 0.0]])
+        b = np.array([[1 / pre, 0.0], [1 / tau, parameters["averager_acquire_offset_v"] / tau]])
     else:
         tau = parameters["averager_tau_s"]
         a = np.array([[-1 / pre, 0.0], [1 / tau, -1 / tau]])

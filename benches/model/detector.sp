@@ -16,11 +16,14 @@ RCOIL coil 0 3.1416
 CTANK rfin 0 253.3p
 RLOAD rfin 0 139.63
 
-* Carrier full, keyed down by the 30% index, then full again
-* The first 4 us let the gate's 0.54 us bias time constant settle. The later steps give
-* the attack on a full carrier and the slew of the hold node when the carrier drops.
-VAMPLITUDE amplitude 0 pwl(0 1 4u 1 4.001u 0.5385 5u 0.5385 5.001u 1 5.6u 1 5.601u 0.5385
-+ 6u 0.5385 6.001u 1 6.4u 1 6.401u 0.5385 7u 0.5385 7.001u 1 7.5u 1 7.501u 0.5385 9u 0.5385)
+* Carrier full, then keyed at each quarter of the carrier period in turn
+* The first 4 us let the gate's 0.54 us bias time constant settle. The pulses that follow are
+* 400 to 600 ns long and start and end at 0, 90, 180 and 270 degrees of the carrier, so the fit
+* sees the attack and the hold node's slew at every phase that the front-end bench keys.
+VAMPLITUDE amplitude 0 pwl(0 1 4u 1 4.001u 0.5385 4.525u 0.5385 4.526u 1 5u 1 5.001u 0.5385
++ 5.55u 0.5385 5.551u 1 6.15u 1 6.151u 0.5385 6.575u 0.5385 6.576u 1 7.075u 1 7.076u 0.5385
++ 7.6u 0.5385 7.601u 1 8.025u 1 8.026u 0.5385 8.65u 0.5385 8.651u 1 9.2u 1 9.201u 0.5385
++ 9.775u 0.5385 9.776u 1 10.25u 1 10.251u 0.5385 11u 0.5385)
 BDRIVE 0 rfin I = {ipk} * v(amplitude) * sin(2*pi*10e6*time)
 
 * Detector with the front end's load on ENV
@@ -40,7 +43,7 @@ echo "vbin_v = $&vbin_v"
 echo "hold_idle_v = $&hold_idle_v"
 
 * Keyed carrier for the attack and decay fit
-tran 0.25n 9u 3u 0.25n
+tran 0.25n 11u 3u 0.25n
 set wr_singlescale
 set wr_vecnames
 let rfin = v(rfin)
