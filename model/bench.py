@@ -167,6 +167,9 @@ def main():
             measure.MeasureError, ValueError) as error:
         print(f"model bench: error: {error}", file=sys.stderr)
         return 1
+    except KeyError as error:
+        print(f"model bench: error: a block deck printed no figure {error}", file=sys.stderr)
+        return 1
 
     # Figures
     print(f"dcd_error_ns = {figures['dcd_ns'] - extra['front_end_dcd_ns']:.4f}")
