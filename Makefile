@@ -80,3 +80,4 @@ datasheet:
 	$(PYTHON) -m kilar.datasheet doc/datasheet.rst "$(RUN_NAME)" \
 	  build/signoff/kilar/spec/values.csv build/signoff/front_end/spec/values.csv
 	$(PYTHON) -m kilar.plots build/signoff/kilar/spec doc
+	$(PYTHON) -m model sweep --parameters model/typical.json --plot doc/model_ber_index.png

@@ -117,7 +117,8 @@ The source says which netlist made the figure. The receiver rows simulate the wh
 from its schematics with the envelope detector, low-pass, averager and comparator extracted
 from their drawn layout. The rows marked extracted run on the drawn cells alone or on the front
 end made of them. The test-mode rows come from RTL simulation in Icarus, and the flow rows from
-the checker's routed layout.
+the checker's routed layout. The model rows compare the Python model, with parameters measured
+at the same corner, against the extracted front end.
 
 .. rows begin, written by python3 -m kilar.datasheet
 .. rows end
@@ -125,8 +126,9 @@ the checker's routed layout.
 Curves
 ------
 
-The curves are drawn by ``python3 -m kilar.plots`` from the run folders of a sign-off run, and
-the layout by ``layout/plot_layout.py``.
+The curves are drawn by ``make datasheet`` (``python3 -m kilar.plots`` from the run folders
+of a sign-off run, and ``python3 -m model`` from the model's typical parameters), and the
+layout by ``layout/plot_layout.py``.
 
 .. figure:: lowpass_response.png
 
@@ -141,6 +143,16 @@ the layout by ``layout/plot_layout.py``.
 
    Worst pulse-width error of each of the 30 mismatch samples at typical (front-end bench,
    extracted, untrimmed).
+
+.. figure:: model_edge_margin.png
+
+   Margin of every falling PWM edge to the nearer sampling instant over 10^6 bits at typical
+   and a 30% index (model, ``make model``).
+
+.. figure:: model_ber_index.png
+
+   Bit-error rate and smallest edge margin against the modulation index, 10^5 bits at each
+   index (model, typical parameters).
 
 .. figure:: front_end_layout.png
 

@@ -79,6 +79,53 @@ def bit_error_rate(arguments):
     return 0
 
 
+def plot_sweep(indices, rates, bounds, margins, path, bits):
+    """Write the bit-error rate and the smallest margin against the index as a small PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    percent = 100 * np.asarray(indices)
+    rates = np.asarray(rates)
+    seen = rates > 0
+    axes.semilogy(percent[seen], rates[seen], "o-", color="tab:blue", label="bit-error rate")
+    axes.semilogy(percent[~seen], np.asarray(bounds)[~seen], "v", color="tab:blue",
+                  fillstyle="none", label="no error, under 1 in the bits run")
+    axes.set_xlabel("modulation index (%)")
+    axes.set_ylabel("bit-error rate")
+    axes.grid(alpha=0.3)
+    margin_axes = axes.twinx()
+    margin_axes.plot(percent, margins, "s--", color="tab:green", label="smallest edge margin")
+    margin_axes.set_ylabel("smallest edge margin (ns)")
+    lines = axes.get_legend_handles_labels()
+    more = margin_axes.get_legend_handles_labels()
+    axes.legend(lines[0] + more[0], lines[1] + more[1], fontsize=8, loc="center right")
+    axes.set_title(f"model, {bits} bits at each index, typical parameters", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def index_sweep(arguments):
+    values = parameters.load(arguments.parameters)
+    indices = [round(index, 3) for index in np.arange(arguments.low, arguments.high + 1e-9, arguments.step)]
+    rates, bounds, smallest = [], [], []
+    for index in indices:
+        values["modulation_index"] = index
+        errors, counted, margins = stream.bit_error_run(values, bits=arguments.bits, seed=arguments.seed)
+        known = margins[np.isfinite(margins)] * 1e9
+        rates.append(errors / counted)
+        bounds.append(1 / counted)
+        smallest.append(known.min())
+        print(f"index {index:.0%}: {errors} errors in {counted} bits, smallest margin {known.min():.1f} ns",
+              flush=True)
+    if arguments.plot:
+        plot_sweep(indices, rates, bounds, smallest, arguments.plot, arguments.bits)
+        print(f"model: sweep written to {arguments.plot}")
+    return 0
+
+
 def front_end_pattern(arguments):
     values = parameters.load(arguments.parameters)
     figures, errors = pattern.figures(arguments.pattern, values)
@@ -99,6 +146,14 @@ def main(argv=None):
     ber.add_argument("--index", type=float, default=0.3, help="modulation index")
     ber.add_argument("--seed", type=int, default=1)
     ber.add_argument("--plot", help="PNG file for the margin histogram")
+    sweep = commands.add_parser("sweep", help="bit-error rate against the modulation index")
+    sweep.add_argument("--parameters", default=DEFAULT_PARAMETERS)
+    sweep.add_argument("--bits", type=int, default=100_000)
+    sweep.add_argument("--low", type=float, default=0.04)
+    sweep.add_argument("--high", type=float, default=0.30)
+    sweep.add_argument("--step", type=float, default=0.02)
+    sweep.add_argument("--seed", type=int, default=1)
+    sweep.add_argument("--plot", help="PNG file for the sweep")
     front = commands.add_parser("pattern", help="width errors on the front-end pattern")
     front.add_argument("--parameters", default=DEFAULT_PARAMETERS)
     front.add_argument("pattern", nargs="?", default=DEFAULT_PATTERN)
@@ -107,6 +162,8 @@ def main(argv=None):
     try:
         if arguments.command == "ber":
             return bit_error_rate(arguments)
+        if arguments.command == "sweep":
+            return index_sweep(arguments)
         return front_end_pattern(arguments)
     except (parameters.ParameterError, MeasureError, ValueError) as error:
         print(f"model: error: {error}", file=sys.stderr)

@@ -31,8 +31,7 @@ IBIAS -> bias -> every block;  RSTN -> sequencer -> ACQ, DLL_EN
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 1b40d9e, the first with the envelope detector, averager and comparator simulated from their drawn layout beside the drawn low-pass (schematic netlists with estimated wire loads for the rest). signoff's table labels a row run on the drawn front end as met on the schematic, since the bench's other cells are schematics. That run ended SIGNOFF FAIL on one item only: the drawn front end met carrier_phase_spread at every corner, and signoff asks for its pending row to be removed, which commit 3e8d505 did (see Run times). No Python model exists yet.
-
+The figures below come from the clean-clone CI run of commit 1b40d9e, the first with the envelope detector, averager and comparator simulated from their drawn layout beside the drawn low-pass (schematic netlists with estimated wire loads for the rest). signoff's table labels a row run on the drawn front end as met on the schematic, since the bench's other cells are schematics. That run ended SIGNOFF FAIL on one item only: the drawn front end met carrier_phase_spread at every corner, and signoff asks for its pending row to be removed, which commit 3e8d505 did (see Run times). 
 | row | limit | typical | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
 | decode_typical, decode: bit errors in 60 bits after lock | 0 | 0 | 0 | 0 | met |
@@ -56,8 +55,10 @@ The figures below come from the clean-clone CI run of commit 1b40d9e, the first 
 | buffer_phase_margin | at least 60 deg | 90.8 deg | 88.0 deg | 91.7 deg | met |
 | comparator_hysteresis, comparator_offset (project rows), extracted | 3 to 15 mV; within 2 mV | 7.4 mV; 0.004 mV | 6.6 mV; -0.019 mV | 8.1 mV; 0.020 mV | met |
 | flip-flop rows (project rows), at 1.08 and 1.32 V: clock-to-Q, setup, reset-to-Q, droop | at most 1, 1, 0.5 ns and 10 mV | | 0.35, 0.22 and 0.41 ns at worst (1.08 V) | 0.0034 mV at worst | met |
-| model_agreement, model_errors_15pct | | | | | not built |
-| test_mode rows, flow rows | | | | | not built |
+| model_agreement: model width error less the extracted front end's (`signoff sim` of commit 59603a1) | within 2 ns, typical only | -0.04 ns | -3.84 ns (not judged) | +0.53 ns (not judged) | met |
+| model_errors_15pct (stretch): model bit errors in 10^6 bits at a 15% index | at most 10 | 0 | 0 | 0 | stretch, met |
+| test_mode_failures, test_mode_three_flips, test_mode_tests (`signoff sim` of commit ca80555) | 0; exactly 3; at least 3 | 0; 3; 7 | | | met |
+| flow rows: setup and hold slack at the slow and fast corners, route violations, derate (`signoff sim` of commit c9c6325) | at least 0 ns; 0; at least 5% | setup 196.5 and 197.4 ns, hold 0.290 and 0.122 ns, 0 violations, 5.0% | | | met |
 
 Every receiver row is met at all three corners with the front end simulated from its drawn layout. With it, the front end's width error without mismatch is +10.0 to +11.2 ns at every corner, all at 270 deg, where on the schematic front end slow_cold gave -12.1 ns. The spread between pulses is the averaging threshold's wander after each 40% or 60% one, about 7 ns, and the carrier phase moves every pulse by 1 to 6 ns (design-failure notes). Over the 30 mismatch samples the mean width error varies with 3.3 ns sigma, and 6 samples have their worst pulse on the narrow side, so the worst-pulse distribution is wide. duty_cycle_distortion and width_error_nominal stay pending after three recorded attempts.
 
@@ -144,6 +145,23 @@ The whole receiver, with the front end simulated from its drawn layout, starts u
 | fast_hot_low (ff, 70 C, 1.08 V) | 0 | bit 19 | 0.9989 periods | -1.06 ns | 81.4 uA | 779,764 |
 
 The reduced deck (bias, front end and sequencer) ran at ss/0 C/1.32 V and ff/70 C/1.08 V, four maximum steps each, with ACQ on the 4th and DLL_EN on the 8th PWM edge and every counter clock edge inside the comparator's guard window (`signoff sim` of commit 77e2759's benches, schematic).
+
+### Behavioural model
+
+The Python model in `model/` follows each PWM edge through the receiver. The tank is its RLC circuit, driven by the keyed carrier. The detector's hold node follows the gate's negative peaks through a subthreshold follower against its pull-up, and ENV is its RC. The low-pass is its fitted biquad with slewing OTAs, and the averager a pre-average pole ahead of the follower's pole, with the offset measured with the front end's ripple at its input. The comparator trips at its two trip points and switches after a delay that grows as the input slope falls. Each of the line's 36 stages has its own mismatch, the loop is first order, and the jitter comes from the .noise estimates of the front end and the line (one sixth of their 6 sigma figures). The 10^6-bit run tabulates the crossings of 81 bit contexts at each of four carrier phases, so it takes about 20 s on one core. The model has no flip-flop aperture and no phase-detector static error, and its 15% run reuses the block parameters measured at 30%.
+
+The `model` bench simulates each block at its corner through its own decks in `benches/model/` (detector, low-pass, averager, comparator, line and a line of 36 mismatched stages), runs the extracted front end on the front-end pattern, fits the parameters and writes them with their sources to `parameters.json`, then runs the model on the same pattern and over 10^6 bits at a 15% index. `model/typical.json` comes from its typical run of commit f32d580, and `make model` runs 10^6 bits from it: 0 errors, with the smallest margin of a falling edge 36.2 ns and the mean 49.2 ns (model, `make model` of commit 927bf91, 22 s). Figures from `signoff sim signoff/kilar.toml model` of commit 59603a1, three corners at once:
+
+| figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| dcd_error_ns: model width error less the extracted front end's | -0.04 ns | -3.84 ns | +0.53 ns |
+| model and extracted front end, worst width error | 10.01 and 10.05 ns | 7.40 and 11.25 ns | 11.16 and 10.63 ns |
+| errors_15pct: model bit errors in 10^6 bits | 0 | 0 | 0 |
+| stage_delay_ns, loop capacitor empty (schematic line) | 40.51 | 41.90 | 38.50 |
+| Newton iterations of one corner, of them the front end's | 669,552 and 396,869 | 655,870 and 393,152 | 665,934 and 402,700 |
+| run time | 9 min 43 s | 9 min 21 s | 9 min 30 s |
+
+The model meets the specification's 2 ns at typical, the row's only corner. At slow_cold it gives 3.8 ns less than the extracted front end, because its width error moves with the carrier phase differently from the circuit's (its worst phase is 90 deg there, the circuit's 270 deg). At typical the model decodes without error down to an 8% index, with the smallest margin falling from 34.8 ns at 30% to 16.6 ns at 8% (10^5 bits an index, `python3 -m model sweep`).
 
 ### Test mode
 
