@@ -121,6 +121,397 @@ the checker's routed layout. The model rows compare the Python model, with param
 at the same corner, against the extracted front end.
 
 .. rows begin, written by python3 -m kilar.datasheet
+
+The figures come from the clean-clone CI run of commit 3e8d505; rows that it did not run (model, test mode, flow, max_delay_window) read not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - margin
+     - source
+     - state
+   * - decode_typical: bit errors in the 60 bits after lock, 1 Mb/s PRBS7, 30% modulation index
+     - at most 0
+     - 0
+     - 
+     - 
+     - 0
+     - schematic, front end extracted
+     - met
+   * - decode_fast_rate: bit errors at 1.25 Mb/s on transistors
+     - at most 0
+     - 0
+     - 
+     - 
+     - 0
+     - schematic, front end extracted
+     - stretch, met
+   * - decode: bit errors in the 60 bits after lock, front end extracted once drawn
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic, front end extracted
+     - met
+   * - bits_checked: decoded bits compared after lock
+     - at least 60
+     - 60
+     - 60
+     - 60
+     - 0
+     - schematic, front end extracted
+     - met
+   * - lock_time: lock from the start of the supply ramp
+     - at most 40 bit periods
+     - 23
+     - 27
+     - 20
+     - 13
+     - schematic, front end extracted
+     - met
+   * - no_harmonic_lock: delay line delay after lock
+     - 0.9 to 1.1 bit periods
+     - 0.9996
+     - 0.9996
+     - 0.9989
+     - 0.0989
+     - schematic, front end extracted
+     - met
+   * - phase_error: DLL static phase error after lock
+     - -5 to 5 ns
+     - -0.4246
+     - -0.406
+     - -1.06
+     - 3.94
+     - schematic, front end extracted
+     - met
+   * - min_delay: line delay with the loop capacitor full
+     - at most 1000 ns
+     - 631
+     - 733
+     - 608
+     - 267
+     - schematic
+     - met
+   * - max_delay: line delay with the loop capacitor empty
+     - at most 2000 ns
+     - 1458
+     - 1508
+     - 1386
+     - 492
+     - schematic
+     - met
+   * - duty_cycle_distortion: sliced PWM width error, mean and 3 sigma of the mismatch run, untrimmed
+     - -18 to 18 ns
+     - -15.9 to 29.4
+     - 
+     - 
+     - -11.4
+     - extracted
+     - pending
+   * - filter_rejection: low-pass rejection at 10 MHz
+     - at least 20 dB
+     - 31.3
+     - 32.3
+     - 30.0
+     - 10.0
+     - extracted
+     - met
+   * - supply_current: average supply current after lock, bias reference included
+     - at most 200 uA
+     - 78.5
+     - 
+     - 
+     - 122
+     - schematic, front end extracted
+     - met
+   * - buffer_phase_margin: charge-pump unity-gain buffer
+     - at least 60 deg
+     - 90.8
+     - 88.0
+     - 91.7
+     - 28.0
+     - schematic
+     - met
+   * - lowpass_phase_margin: worst OTA loop of the low-pass
+     - at least 60 deg
+     - 68.7
+     - 68.7
+     - 68.8
+     - 8.698
+     - extracted
+     - met
+   * - averager_phase_margin: averager OTA loop
+     - at least 60 deg
+     - 84.0
+     - 85.0
+     - 83.0
+     - 23.0
+     - extracted
+     - met
+   * - model_agreement: model duty-cycle distortion minus the extracted front end's
+     - -2 to 2 ns
+     - 
+     - 
+     - 
+     - 
+     - model, front end extracted
+     - not run
+   * - model_errors_15pct: model bit errors in 10^6 bits at a 15% modulation index
+     - at most 10
+     - 
+     - 
+     - 
+     - 
+     - model, front end extracted
+     - stretch
+   * - test_mode_failures
+     - at most 0
+     - 
+     - 
+     - 
+     - 
+     - RTL simulation
+     - not run
+   * - test_mode_three_flips: ERRCNT after exactly three flipped bits
+     - 3
+     - 
+     - 
+     - 
+     - 
+     - RTL simulation
+     - not run
+   * - test_mode_tests
+     - at least 3
+     - 
+     - 
+     - 
+     - 
+     - RTL simulation
+     - not run
+   * - flow_setup_slow
+     - at least 0 ns
+     - 
+     - 
+     - 
+     - 
+     - routed checker
+     - not run
+   * - flow_hold_slow
+     - at least 0 ns
+     - 
+     - 
+     - 
+     - 
+     - routed checker
+     - not run
+   * - flow_setup_fast
+     - at least 0 ns
+     - 
+     - 
+     - 
+     - 
+     - routed checker
+     - not run
+   * - flow_hold_fast
+     - at least 0 ns
+     - 
+     - 
+     - 
+     - 
+     - routed checker
+     - not run
+   * - flow_route_violations
+     - at most 0
+     - 
+     - 
+     - 
+     - 
+     - routed checker
+     - not run
+   * - flow_derate
+     - at least 5 %
+     - 
+     - 
+     - 
+     - 
+     - routed checker
+     - not run
+   * - max_delay_supply: line delay with the loop capacitor empty, one period reachable and two not, at both supply ends
+     - 1000 to 2000 ns
+     - 1393 to 1524
+     - 1508 to 1611
+     - 1250 to 1386
+     - 250
+     - schematic
+     - met
+   * - max_delay_window: line delay with the loop capacitor empty, within the floor's design window, at both supply ends
+     - 1200 to 1800 ns
+     - 
+     - 
+     - 
+     - 
+     - schematic
+     - not run
+   * - min_delay_supply: line delay with the loop capacitor full, at both supply ends
+     - at most 1000 ns
+     - 609 to 658
+     - 700 to 733
+     - 549 to 608
+     - 267
+     - schematic
+     - met
+   * - comparator_hysteresis: comparator hysteresis, from a slow sweep of its input
+     - 3 to 15 mV
+     - 7.412
+     - 6.556
+     - 8.126
+     - 3.556
+     - extracted
+     - met
+   * - comparator_offset: comparator systematic offset, the centre of its trip points less the other input
+     - -2 to 2 mV
+     - 0.00445
+     - -0.01865
+     - 0.02025
+     - 1.98
+     - extracted
+     - met
+   * - averager_offset: normal-mode follower offset, threshold less its DC input, at both supply ends
+     - -1 to 1 mV
+     - 0.00939 to 0.01756
+     - 0.05022 to 0.05271
+     - -0.0355 to -0.007152
+     - 0.9473
+     - extracted
+     - met
+   * - averager_tau: normal-mode time constant of the threshold
+     - 5 to 12 us
+     - 7.837
+     - 9.872
+     - 6.402
+     - 1.402
+     - extracted
+     - met
+   * - width_error_nominal: sliced PWM width error at the worst of four carrier phases, no mismatch
+     - -5 to 5 ns
+     - 10.0
+     - 11.2
+     - 10.6
+     - -6.246
+     - extracted
+     - pending
+   * - carrier_phase_spread: spread of the mean width error over four carrier phases, no mismatch
+     - at most 6 ns
+     - 3.223
+     - 5.525
+     - 4.123
+     - 0.475
+     - extracted
+     - met
+   * - flip_flop_clock_to_q: clock to Q of the plain flip-flop, worst edge
+     - at most 1 ns
+     - 0.1782 to 0.2747
+     - 0.2165 to 0.3472
+     - 0.1466 to 0.2124
+     - 0.6528
+     - schematic
+     - met
+   * - flip_flop_reset_clock_to_q: clock to Q of the flip-flop with reset, worst edge
+     - at most 1 ns
+     - 0.1789 to 0.2758
+     - 0.2174 to 0.3488
+     - 0.1471 to 0.2132
+     - 0.6512
+     - schematic
+     - met
+   * - flip_flop_setup: setup of the plain flip-flop, worst data polarity
+     - at most 1 ns
+     - 0.1058 to 0.1629
+     - 0.1332 to 0.2107
+     - 0.08608 to 0.1209
+     - 0.7893
+     - schematic
+     - met
+   * - flip_flop_reset_setup: setup of the flip-flop with reset, worst data polarity
+     - at most 1 ns
+     - 0.1099 to 0.1667
+     - 0.1373 to 0.2171
+     - 0.09287 to 0.1274
+     - 0.7829
+     - schematic
+     - met
+   * - flip_flop_reset_to_q: reset to Q, which sets the phase detector's reset pulse
+     - at most 0.5 ns
+     - 0.2052 to 0.3132
+     - 0.2501 to 0.4147
+     - 0.1659 to 0.2359
+     - 0.08535
+     - schematic
+     - met
+   * - flip_flop_droop: Q's distance from its rail after 20 us with the clock stopped
+     - at most 10 mV
+     - 0.0001431 to 0.000163
+     - 1.217e-05 to 1.834e-05
+     - 0.003322 to 0.003369
+     - 9.997
+     - schematic
+     - met
+   * - flip_flop_reset_droop: Q's distance from its rail after 20 us with the clock stopped, reset cell
+     - at most 10 mV
+     - 0.0001433 to 0.0001634
+     - 1.221e-05 to 1.841e-05
+     - 0.003323 to 0.00337
+     - 9.997
+     - schematic
+     - met
+   * - filter_rejection (drawn cell alone): low-pass rejection at 10 MHz, extracted
+     - at least 20 dB
+     - 31.3
+     - 32.3
+     - 30.0
+     - 10.0
+     - extracted
+     - met
+   * - comparator_hysteresis (drawn cell alone): comparator hysteresis, from a slow sweep of its input, extracted
+     - 3 to 15 mV
+     - 7.412
+     - 6.556
+     - 8.126
+     - 3.556
+     - extracted
+     - met
+   * - detector_hold_min (drawn cell alone): lowest hold level over full and keyed-down carrier, extracted
+     - at least 0.3 V
+     - 0.3211
+     - 0.4203
+     - 0.2149
+     - -0.08512
+     - extracted
+     - pending
+   * - detector_hold_max (drawn cell alone): highest hold level over full and keyed-down carrier, extracted
+     - at most 0.8 V
+     - 0.823
+     - 0.8878
+     - 0.7473
+     - -0.08783
+     - extracted
+     - pending
+   * - averager_phase_margin (drawn cell alone): averager OTA loop, worse of normal and acquisition, extracted
+     - at least 60 deg
+     - 84.0
+     - 85.0
+     - 83.0
+     - 23.0
+     - extracted
+     - met
+
 .. rows end
 
 Curves

@@ -141,7 +141,8 @@ def table(configs, pending):
             bench = row["figure"].split(".")[0]
             key = f"{name}:spec:{row['name']}"
             about = row.get("about", "")
-            lines += [f"   * - {row['name']} ({name}): {about}" if about else f"   * - {row['name']} ({name})",
+            label = row["name"] if name == "kilar" else f"{row['name']} (drawn cell alone)"
+            lines += [f"   * - {label}: {about}" if about else f"   * - {label}",
                       f"     - {limit_text(row)}"]
             lines += [f"     - {text}" for text in texts]
             lines += [f"     - {number(worst) if worst is not None else ''}",

@@ -182,6 +182,19 @@ The test checker (`rtl/test_checker.sv`) lets a production tester check the whol
 
 The routed checker has 139 cells besides fill (30 flip-flops and 9 clock buffers among them) and 2,622 um2 of cell area in a 124.3 um square die. The flow takes about 70 s with two threads. Both corners are timed with the platform's one set of nominal extraction rules, and KLayout DRC and LVS are not run on its GDS. The worst hold path is the clear's two-stage synchroniser.
 
+### Planted faults
+
+Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of the project, and each must turn a passing row into a failing one.
+
+| fault | slip | caught by |
+|---|---|---|
+| `swapped_biquad_capacitors` | the biquad's capacitors swapped in the schematic and the layout, Q from 0.71 to 1.41 | lowpass_phase_margin, `signoff/kilar.toml` |
+| `large_stage_capacitor` | a delay stage's timing capacitor entered as 8 by 8 um in place of 7 by 7 um | max_delay_window, `signoff/kilar.toml` |
+| `self_synchronising_checker` | the checker shifts the received bits into its register, so a flipped bit counts three times | test_mode_three_flips, `signoff/kilar.toml` |
+| `swapped_lowpass_inputs` | the drawn low-pass's first OTA with its inputs swapped | LVS, `signoff/front_end.toml` |
+
+The stage capacitor is read by the model. On the patched copy the delay-line bench gave a floor of 1,891 ns at slow_cold and 1.08 V and 2,019 ns at 1.32 V against the window's 1,800 ns (`signoff sim` of commit 73be8cd), and the test-mode bench counted 9 flips with 3 failed cases (`signoff sim` of commit ca80555's benches).
+
 ## Using it
 
 You need `ngspice` (45), OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy, scipy, matplotlib, cocotb and pytest, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is `SIGNOFF PASS` signs the design off. A last line of `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which CI prints.
