@@ -514,6 +514,16 @@ The figures come from the clean-clone CI run of commit 3e8d505; rows that it did
 
 .. rows end
 
+Jitter
+------
+
+ngspice has no periodic noise analysis, so the jitter is an estimate from .noise: the noise
+at the comparator input over the crossing slope, and the line's noise at tap 20 over its
+slope. The model bench gives 0.19, 0.10 and 0.20 ns rms for the front end and 0.17 ns rms for
+the line at typical, slow_cold and fast_hot (``signoff sim`` of commit 59603a1, front end
+extracted, line on its schematic), small against the 44 ns between every PWM edge and its
+sampling instant.
+
 Curves
 ------
 

@@ -193,7 +193,7 @@ Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of 
 | `self_synchronising_checker` | the checker shifts the received bits into its register, so a flipped bit counts three times | test_mode_three_flips, `signoff/kilar.toml` |
 | `swapped_lowpass_inputs` | the drawn low-pass's first OTA with its inputs swapped | LVS, `signoff/front_end.toml` |
 
-The stage capacitor is read by the model. On the patched copy the delay-line bench gave a floor of 1,891 ns at slow_cold and 1.08 V and 2,019 ns at 1.32 V against the window's 1,800 ns (`signoff sim` of commit 73be8cd), and the test-mode bench counted 9 flips with 3 failed cases (`signoff sim` of commit ca80555's benches).
+The stage capacitor is read by the model. On the patched copy of commit 927bf91 the model bench at typical read a stage delay of 50.49 ns with the loop capacitor empty, against 40.51 ns, and a loop gain of 0.41 against 0.54, while model_agreement stayed at -0.04 ns, since the fault leaves the front end alone (`signoff sim signoff/kilar.toml model --corner typical` on the copy). The delay-line bench gave a floor of 1,891 ns at slow_cold and 1.08 V and 2,019 ns at 1.32 V against the window's 1,800 ns (`signoff sim` of commit 73be8cd), and the test-mode bench counted 9 flips with 3 failed cases (`signoff sim` of commit ca80555's benches).
 
 ## Using it
 
