@@ -111,6 +111,8 @@ Characteristics
 Every row of the sign-off, with its value at each corner from the run named below. Where a row
 runs at both supply ends, a corner's cell gives the range over the two. The margin is the
 worst distance inside the limits, in the row's unit, and is negative where a row is missed.
+The test-mode and flow rows, which no corner bears on, and the rows that the specification
+holds at typical alone stand in the typical column.
 Pending rows stand in the README with their reasons.
 
 The source says which netlist made the figure. The receiver rows simulate the whole receiver
@@ -122,7 +124,7 @@ at the same corner, against the extracted front end.
 
 .. rows begin, written by python3 -m kilar.datasheet
 
-The figures come from the clean-clone CI run of commit 3e8d505; rows that it did not run (model, test mode, flow, max_delay_window) read not run.
+The figures come from the clean-clone CI run of commit f55896f.
 
 .. list-table::
    :header-rows: 1
@@ -257,92 +259,92 @@ The figures come from the clean-clone CI run of commit 3e8d505; rows that it did
      - met
    * - model_agreement: model duty-cycle distortion minus the extracted front end's
      - -2 to 2 ns
+     - -0.0389
      - 
      - 
-     - 
-     - 
+     - 1.961
      - model, front end extracted
-     - not run
+     - met
    * - model_errors_15pct: model bit errors in 10^6 bits at a 15% modulation index
      - at most 10
-     - 
-     - 
-     - 
-     - 
+     - 0
+     - 0
+     - 0
+     - 10
      - model, front end extracted
-     - stretch
+     - stretch, met
    * - test_mode_failures
      - at most 0
+     - 0
      - 
      - 
-     - 
-     - 
+     - 0
      - RTL simulation
-     - not run
+     - met
    * - test_mode_three_flips: ERRCNT after exactly three flipped bits
+     - 3
      - 3
      - 
      - 
-     - 
-     - 
+     - 0
      - RTL simulation
-     - not run
+     - met
    * - test_mode_tests
      - at least 3
+     - 7
      - 
      - 
-     - 
-     - 
+     - 4
      - RTL simulation
-     - not run
+     - met
    * - flow_setup_slow
      - at least 0 ns
+     - 197
      - 
      - 
-     - 
-     - 
+     - 197
      - routed checker
-     - not run
+     - met
    * - flow_hold_slow
      - at least 0 ns
+     - 0.2895
      - 
      - 
-     - 
-     - 
+     - 0.2895
      - routed checker
-     - not run
+     - met
    * - flow_setup_fast
      - at least 0 ns
+     - 197
      - 
      - 
-     - 
-     - 
+     - 197
      - routed checker
-     - not run
+     - met
    * - flow_hold_fast
      - at least 0 ns
+     - 0.1224
      - 
      - 
-     - 
-     - 
+     - 0.1224
      - routed checker
-     - not run
+     - met
    * - flow_route_violations
      - at most 0
+     - 0
      - 
      - 
-     - 
-     - 
+     - 0
      - routed checker
-     - not run
+     - met
    * - flow_derate
      - at least 5 %
+     - 5
      - 
      - 
-     - 
-     - 
+     - 0
      - routed checker
-     - not run
+     - met
    * - max_delay_supply: line delay with the loop capacitor empty, one period reachable and two not, at both supply ends
      - 1000 to 2000 ns
      - 1393 to 1524
@@ -353,12 +355,12 @@ The figures come from the clean-clone CI run of commit 3e8d505; rows that it did
      - met
    * - max_delay_window: line delay with the loop capacitor empty, within the floor's design window, at both supply ends
      - 1200 to 1800 ns
-     - 
-     - 
-     - 
-     - 
+     - 1393 to 1524
+     - 1508 to 1611
+     - 1250 to 1386
+     - 49.7
      - schematic
-     - not run
+     - met
    * - min_delay_supply: line delay with the loop capacitor full, at both supply ends
      - at most 1000 ns
      - 609 to 658
@@ -419,7 +421,7 @@ The figures come from the clean-clone CI run of commit 3e8d505; rows that it did
      - at most 1 ns
      - 0.1782 to 0.2747
      - 0.2165 to 0.3472
-     - 0.1466 to 0.2124
+     - 0.1467 to 0.2103
      - 0.6528
      - schematic
      - met
@@ -427,7 +429,7 @@ The figures come from the clean-clone CI run of commit 3e8d505; rows that it did
      - at most 1 ns
      - 0.1789 to 0.2758
      - 0.2174 to 0.3488
-     - 0.1471 to 0.2132
+     - 0.1472 to 0.211
      - 0.6512
      - schematic
      - met

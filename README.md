@@ -31,7 +31,8 @@ IBIAS -> bias -> every block;  RSTN -> sequencer -> ACQ, DLL_EN
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 1b40d9e, the first with the envelope detector, averager and comparator simulated from their drawn layout beside the drawn low-pass (schematic netlists with estimated wire loads for the rest). signoff's table labels a row run on the drawn front end as met on the schematic, since the bench's other cells are schematics. That run ended SIGNOFF FAIL on one item only: the drawn front end met carrier_phase_spread at every corner, and signoff asks for its pending row to be removed, which commit 3e8d505 did (see Run times). 
+The figures below come from the clean-clone CI run of commit f55896f, with the envelope detector, low-pass, averager and comparator simulated from their drawn layout (schematic netlists with estimated wire loads for the rest). It ended with exit 0 and SIGNOFF OPEN for both configurations: 38 of 40 spec items of `signoff/kilar.toml` passed, and the two failures (duty_cycle_distortion and width_error_nominal) are on the pending list. Every receiver figure equals that of the CI runs of commits 1b40d9e and 3e8d505. signoff's table labels a row run on the drawn front end as met on the schematic, since the bench's other cells are schematics.
+
 | row | limit | typical | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
 | decode_typical, decode: bit errors in 60 bits after lock | 0 | 0 | 0 | 0 | met |
@@ -44,6 +45,7 @@ The figures below come from the clean-clone CI run of commit 1b40d9e, the first 
 | min_delay: line delay, loop capacitor full | at most 1000 ns | 631 ns | 733 ns | 608 ns | met |
 | max_delay: line delay, loop capacitor empty | at most 2000 ns | 1459 ns | 1508 ns | 1386 ns | met |
 | min_delay_supply, max_delay_supply (project rows): the same at 1.08 and 1.32 V | at most 1000 ns; 1000 to 2000 ns | | 733 and 1611 ns at worst | 549 and 1250 ns at worst | met |
+| max_delay_window (project row): the floor within its design window (R6) at 1.08 and 1.32 V | 1200 to 1800 ns | 1393 to 1524 ns | 1508 to 1611 ns | 1250 to 1386 ns | met |
 | duty_cycle_distortion: mean and 3 sigma of 30 mismatch samples | within 18 ns | 6.7 ns mean, 7.5 ns sigma (-15.9 to 29.4 ns) | | | pending |
 | width_error_nominal (project row): worst pulse, no mismatch, worst of four carrier phases | within 5 ns | +10.0 ns (270 deg) | +11.2 ns (270 deg) | +10.6 ns (270 deg) | pending |
 | carrier_phase_spread (project row): spread of the mean error over four phases | at most 6 ns | 3.2 ns | 5.5 ns | 4.1 ns | met |
@@ -55,10 +57,10 @@ The figures below come from the clean-clone CI run of commit 1b40d9e, the first 
 | buffer_phase_margin | at least 60 deg | 90.8 deg | 88.0 deg | 91.7 deg | met |
 | comparator_hysteresis, comparator_offset (project rows), extracted | 3 to 15 mV; within 2 mV | 7.4 mV; 0.004 mV | 6.6 mV; -0.019 mV | 8.1 mV; 0.020 mV | met |
 | flip-flop rows (project rows), at 1.08 and 1.32 V: clock-to-Q, setup, reset-to-Q, droop | at most 1, 1, 0.5 ns and 10 mV | | 0.35, 0.22 and 0.41 ns at worst (1.08 V) | 0.0034 mV at worst | met |
-| model_agreement: model width error less the extracted front end's (`signoff sim` of commit 59603a1) | within 2 ns, typical only | -0.04 ns | -3.84 ns (not judged) | +0.53 ns (not judged) | met |
+| model_agreement: model width error less the extracted front end's | within 2 ns, typical only | -0.04 ns | -3.84 ns (not judged) | +0.53 ns (not judged) | met |
 | model_errors_15pct (stretch): model bit errors in 10^6 bits at a 15% index | at most 10 | 0 | 0 | 0 | stretch, met |
-| test_mode_failures, test_mode_three_flips, test_mode_tests (`signoff sim` of commit ca80555) | 0; exactly 3; at least 3 | 0; 3; 7 | | | met |
-| flow rows: setup and hold slack at the slow and fast corners, route violations, derate (`signoff sim` of commit c9c6325) | at least 0 ns; 0; at least 5% | setup 196.5 and 197.4 ns, hold 0.290 and 0.122 ns, 0 violations, 5.0% | | | met |
+| test_mode_failures, test_mode_three_flips, test_mode_tests | 0; exactly 3; at least 3 | 0; 3; 7 | | | met |
+| flow rows: setup and hold slack at the slow and fast corners, route violations, derate | at least 0 ns; 0; at least 5% | setup 196.5 and 197.4 ns, hold 0.290 and 0.122 ns, 0 violations, 5.0% | | | met |
 
 Every receiver row is met at all three corners with the front end simulated from its drawn layout. With it, the front end's width error without mismatch is +10.0 to +11.2 ns at every corner, all at 270 deg, where on the schematic front end slow_cold gave -12.1 ns. The spread between pulses is the averaging threshold's wander after each 40% or 60% one, about 7 ns, and the carrier phase moves every pulse by 1 to 6 ns (design-failure notes). Over the 30 mismatch samples the mean width error varies with 3.3 ns sigma, and 6 samples have their worst pulse on the narrow side, so the worst-pulse distribution is wide. duty_cycle_distortion and width_error_nominal stay pending after three recorded attempts.
 
@@ -150,7 +152,7 @@ The reduced deck (bias, front end and sequencer) ran at ss/0 C/1.32 V and ff/70 
 
 The Python model in `model/` follows each PWM edge through the receiver. The tank is its RLC circuit, driven by the keyed carrier. The detector's hold node follows the gate's negative peaks through a subthreshold follower against its pull-up, and ENV is its RC. The low-pass is its fitted biquad with slewing OTAs, and the averager a pre-average pole ahead of the follower's pole, with the offset measured with the front end's ripple at its input. The comparator trips at its two trip points and switches after a delay that grows as the input slope falls. Each of the line's 36 stages has its own mismatch, the loop is first order, and the jitter comes from the .noise estimates of the front end and the line (one sixth of their 6 sigma figures). The 10^6-bit run tabulates the crossings of 81 bit contexts at each of four carrier phases, so it takes about 20 s on one core. The model has no flip-flop aperture and no phase-detector static error, and its 15% run reuses the block parameters measured at 30%.
 
-The `model` bench simulates each block at its corner through its own decks in `benches/model/` (detector, low-pass, averager, comparator, line and a line of 36 mismatched stages), runs the extracted front end on the front-end pattern, fits the parameters and writes them with their sources to `parameters.json`, then runs the model on the same pattern and over 10^6 bits at a 15% index. `model/typical.json` comes from its typical run of commit f32d580, and `make model` runs 10^6 bits from it: 0 errors, with the smallest margin of a falling edge 36.2 ns and the mean 49.2 ns (model, `make model` of commit 927bf91, 22 s). Figures from `signoff sim signoff/kilar.toml model` of commit 59603a1, three corners at once:
+The `model` bench simulates each block at its corner through its own decks in `benches/model/` (detector, low-pass, averager, comparator, line and a line of 36 mismatched stages), runs the extracted front end on the front-end pattern, fits the parameters and writes them with their sources to `parameters.json`, then runs the model on the same pattern and over 10^6 bits at a 15% index. `model/typical.json` comes from its typical run of commit f32d580, and `make model` runs 10^6 bits from it: 0 errors, with the smallest margin of a falling edge 36.2 ns and the mean 49.2 ns (model, `make model` of commit 927bf91, 22 s). Figures from the CI run of commit f55896f, equal to those of `signoff sim signoff/kilar.toml model` of commit 59603a1:
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -159,7 +161,7 @@ The `model` bench simulates each block at its corner through its own decks in `b
 | errors_15pct: model bit errors in 10^6 bits | 0 | 0 | 0 |
 | stage_delay_ns, loop capacitor empty (schematic line) | 40.51 | 41.90 | 38.50 |
 | Newton iterations of one corner, of them the front end's | 669,552 and 396,869 | 655,870 and 393,152 | 665,934 and 402,700 |
-| run time | 9 min 43 s | 9 min 21 s | 9 min 30 s |
+| run time in CI, beside seven other simulations | 616 s | 632 s | 612 s |
 
 The model meets the specification's 2 ns at typical, the row's only corner. At slow_cold it gives 3.8 ns less than the extracted front end, because its width error moves with the carrier phase differently from the circuit's (its worst phase is 90 deg there, the circuit's 270 deg). At typical the model decodes without error down to an 8% index, with the smallest margin falling from 34.8 ns at 30% to 16.6 ns at 8% (10^5 bits an index, `python3 -m model sweep`).
 
@@ -167,11 +169,11 @@ The model meets the specification's 2 ns at typical, the row's only corner. At s
 
 The test checker (`rtl/test_checker.sv`) lets a production tester check the whole receiver with a PRBS7 pattern (x^7 + x^6 + 1) and two static outputs. You raise TM, release RSTN and key the carrier with the pattern. The checker waits 32 RCLK rising edges after its clear is released, so that the bits decoded while the loop locks are ignored (R2). It then loads seven decoded bits, refuses an all-zero window, raises LOCK and free-runs, so a flipped bit is counted once. A good part reads LOCK high and ERRCNT at 0 when the pattern ends. With DOUT stuck at 0, LOCK stays low. Lowering TM clears both outputs at once, and raising it again starts a new wait. The clear is asynchronous and its release is synchronised on RCLK, so the checker seeds after 34 edges.
 
-`make testmode` runs the Icarus reset test, which fails on any unknown LOCK or ERRCNT bit in reset, after the release and after a second reset, and six cocotb cases on Icarus: a clean stream, three flipped bits, saturation at 255, TM high from reset with 31 ones before the stream, DOUT stuck at 0, and TM dropped and raised again. The same benches are the `test_mode` bench of the sign-off. In `signoff sim signoff/kilar.toml test_mode` of commit ca80555 they gave 0 failures in 7 tests, with three flipped bits counted as 3, in about 2 s.
+`make testmode` runs the Icarus reset test, which fails on any unknown LOCK or ERRCNT bit in reset, after the release and after a second reset, and six cocotb cases on Icarus: a clean stream, three flipped bits, saturation at 255, TM high from reset with 31 ones before the stream, DOUT stuck at 0, and TM dropped and raised again. The same benches are the `test_mode` bench of the sign-off. In the CI run of commit f55896f they gave 0 failures in 7 tests, with three flipped bits counted as 3, in about 2 s.
 
 ### Test checker flow
 
-`make flow` (`kilar/flow.py`) takes the checker through the stock sg13g2_stdcell OpenROAD flow with the kit's slow and fast Liberty into `build/flow`, then times the routed netlist with its extracted parasitics in OpenSTA, one corner at a time, under a 5% early and late derate that the script reads back from the timer. RCLK is timed at 500 ns against 800 ns at the 1.25 Mb/s stretch rate. DOUT arrives 0.4 to 0.6 of a period after RCLK rises, since it changes on tap 36. RSTN, TM, LOCK and ERRCNT are static and bounded by one period with no hold check. The same script is the `flow` bench of the sign-off. Figures from `signoff sim signoff/kilar.toml flow` of commit c9c6325:
+`make flow` (`kilar/flow.py`) takes the checker through the stock sg13g2_stdcell OpenROAD flow with the kit's slow and fast Liberty into `build/flow`, then times the routed netlist with its extracted parasitics in OpenSTA, one corner at a time, under a 5% early and late derate that the script reads back from the timer. RCLK is timed at 500 ns against 800 ns at the 1.25 Mb/s stretch rate. DOUT arrives 0.4 to 0.6 of a period after RCLK rises, since it changes on tap 36. RSTN, TM, LOCK and ERRCNT are static and bounded by one period with no hold check. The same script is the `flow` bench of the sign-off. Figures from the CI run of commit f55896f, where the flow took 67 s:
 
 | figure | slow | fast | limit |
 |---|---|---|---|
@@ -235,22 +237,33 @@ You need `ngspice` (45), OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, Icarus Ve
 
 Times are wall-clock on the 8-core machine of this project. Costs are counted as well, in Newton iterations and MOS evaluations, since machines differ by more than 1.5 times.
 
-The clean-clone run of `.ci/run` on commit 1b40d9e (17:22 to 18:32 UTC, shared/ copied beside the clone, empty HOME) took 4,184 s and ended SIGNOFF FAIL on the stale pending row of carrier_phase_spread, which commit 3e8d505 removed; 81 pytest cases passed. `make crossings` shared the machine for its last 16 minutes, with up to three simulations. signoff ran eight simulations at a time and queued them as below (seconds from the start of the spec check, read from the run folders):
+The clean-clone run of `.ci/run` on commit f55896f (22:54 to 00:09 UTC, shared/ copied beside the clone, empty HOME, nothing else running but one model bench for its first four minutes) took 4,490 s and ended with exit 0. 116 pytest cases passed, `signoff/kilar.toml` ended SIGNOFF OPEN (38 of 40 spec items passed, every failure pending, the three faults caught) and `signoff/front_end.toml` SIGNOFF OPEN (DRC, LVS, extraction and the fault passed, the detector's two hold-node rows pending). signoff ran eight simulations at a time and queued them as below (seconds from the start of the spec check, read from the run folders):
 
 | part | start | end |
 |---|---|---|
-| package installs, stimulus check, pytest, `make layout` and `make guards` | | about 20 s before the spec check |
+| package installs, stimulus check, pytest, `make layout` and `make guards` | | about 30 s before the spec check |
 | lock check | 0 s | 0 s |
-| receiver at typical, slow_cold and fast_hot, and receiver_fast, started together | 2 s | receiver_fast 2,207 s; receiver 3,960 to 4,149 s |
-| 30 front-end mismatch samples (duty_cycle_distortion), three to four at a time | 2 s | about 2,690 s |
-| delay_line at the three corners and at 1.08 and 1.32 V | 0 s | 3,365 s |
-| lowpass, buffer, averager and comparator at their corners and supply ends | 2,688 s | 3,317 s |
-| flip_flop at both supply ends, front_end without mismatch | 3,317 s | 3,891 s |
-| fault run | after the spec check | 7 s |
+| receiver at typical, slow_cold and fast_hot, and receiver_fast, started together | 3 s | receiver_fast 1,864 s; receiver 3,307 to 3,458 s |
+| 30 front-end mismatch samples, then the front end without mismatch | 3 s | 3,625 s |
+| delay_line at the three corners and at 1.08 and 1.32 V | 0 s | 3,351 s |
+| lowpass, buffer and averager | 2,242 s | 3,283 s |
+| model at the three corners | 2,346 s | 3,134 s |
+| test_mode and flow | 2,532 s | 2,600 s |
+| comparator, flip_flop | 3,131 s | 3,399 s |
+| fault runs (stage capacitor, checker, biquad) | 3,626 s | 4,398 s |
+| `signoff/front_end.toml`: DRC, LVS, extraction, rows and fault | after the faults | 65 s |
 
-The spec check took 4,164 s, set by the typical receiver run, whose 850,946 iterations took 4,143 s of analysis against 3,413 s with six simulations sharing the machine outside CI. The caps in `signoff/kilar.toml` (90 minutes for the receiver, 60 for receiver_fast) hold with 21 and 23 minutes to spare. The whole run stays within the 100 minutes that CI allows itself.
+The spec check took 3,626 s, set by the slow_cold receiver. The stage-capacitor fault reruns the delay line at six points and took most of the 772 s of the fault runs. The whole run stays within the 100 minutes that CI allows itself, with 25 minutes to spare, and the caps in `signoff/kilar.toml` (90 minutes for the receiver, 60 for receiver_fast, 25 for the model, 15 for the flow) hold.
 
-The clean-clone run of `.ci/run` on commit 3e8d505 (18:37 to 19:34 UTC, the same set-up, nothing else running) took 3,459 s and ended with exit 0: 81 pytest cases passed, `signoff/kilar.toml` ended SIGNOFF OPEN (27 of 39 spec items passed, every failure on the pending list, the spec check 3,399 s, the typical receiver 3,380 s of analysis with the same iteration counts as above) and `signoff/front_end.toml` SIGNOFF OPEN (DRC, LVS, extraction and the fault passed; the detector's two hold-node rows are pending). The commit after it changed only this README and the pending list's reasons.
+| receiver run, CI of commit f55896f | points accepted and rejected | Newton iterations | MOS | MOS evaluations | budget | analysis time |
+|---|---|---|---|---|---|---|
+| receiver, typical | 168,141 and 53,151 | 850,946 | 619 | 527 million | 500 million | 3,296 s |
+| receiver, slow_cold | 172,279 and 50,936 | 858,719 | 619 | 532 million | 500 million | 3,435 s |
+| receiver, fast_hot | 161,978 and 49,525 | 816,651 | 619 | 506 million | 500 million | 3,286 s |
+| receiver_fast, typical | 84,987 and 30,518 | 468,217 | 619 | 290 million | 300 million | 1,855 s |
+| model, each corner | | 655,870 to 669,552 | | | | 612 to 632 s |
+
+The runs of commits 1b40d9e (4,184 s, SIGNOFF FAIL on a stale pending row) and 3e8d505 (3,459 s, exit 0) gave the same receiver figures and iteration counts, without the model, test-mode and flow benches.
 
 Earlier runs: the clean-clone run of commit ced9726 took 3,126 s and ended with exit 0 (SIGNOFF OPEN for `signoff/kilar.toml` with every failure pending, SIGNOFF PASS for `signoff/front_end.toml`), with the front end on its schematic apart from the low-pass.
 
