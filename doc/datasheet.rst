@@ -535,27 +535,28 @@ layout by ``layout/plot_layout.py``.
 
 .. figure:: lowpass_response.png
 
-   Low-pass response from the envelope to the filter output, extracted, at the three corners.
+   Low-pass response from the envelope to the filter output, extracted, at the three corners
+   (low-pass bench, CI run of commit f55896f).
 
 .. figure:: lock_transient.png
 
    Lock from power-up at the three corners: VCTRL, and the line's delay at each PWM rising
-   edge, in bit periods (receiver bench, front end extracted).
+   edge, in bit periods (receiver bench, front end extracted, CI run of commit f55896f).
 
 .. figure:: dcd_histogram.png
 
    Worst pulse-width error of each of the 30 mismatch samples at typical (front-end bench,
-   extracted, untrimmed).
+   extracted, untrimmed, CI run of commit f55896f).
 
 .. figure:: model_edge_margin.png
 
    Margin of every falling PWM edge to the nearer sampling instant over 10^6 bits at typical
-   and a 30% index (model, ``make model``).
+   and a 30% index (model, ``make model`` on the clean clone of commit f55896f).
 
 .. figure:: model_ber_index.png
 
    Bit-error rate and smallest edge margin against the modulation index, 10^5 bits at each
-   index (model, typical parameters).
+   index (model, typical parameters, ``make datasheet`` on the clean clone of commit f55896f).
 
 .. figure:: front_end_layout.png
 

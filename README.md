@@ -152,7 +152,7 @@ The reduced deck (bias, front end and sequencer) ran at ss/0 C/1.32 V and ff/70 
 
 The Python model in `model/` follows each PWM edge through the receiver. The tank is its RLC circuit, driven by the keyed carrier. The detector's hold node follows the gate's negative peaks through a subthreshold follower against its pull-up, and ENV is its RC. The low-pass is its fitted biquad with slewing OTAs, and the averager a pre-average pole ahead of the follower's pole, with the offset measured with the front end's ripple at its input. The comparator trips at its two trip points and switches after a delay that grows as the input slope falls. Each of the line's 36 stages has its own mismatch, the loop is first order, and the jitter comes from the .noise estimates of the front end and the line (one sixth of their 6 sigma figures). The 10^6-bit run tabulates the crossings of 81 bit contexts at each of four carrier phases, so it takes about 20 s on one core. The model has no flip-flop aperture and no phase-detector static error, and its 15% run reuses the block parameters measured at 30%.
 
-The `model` bench simulates each block at its corner through its own decks in `benches/model/` (detector, low-pass, averager, comparator, line and a line of 36 mismatched stages), runs the extracted front end on the front-end pattern, fits the parameters and writes them with their sources to `parameters.json`, then runs the model on the same pattern and over 10^6 bits at a 15% index. `model/typical.json` comes from its typical run of commit f32d580, and `make model` runs 10^6 bits from it: 0 errors, with the smallest margin of a falling edge 36.2 ns and the mean 49.2 ns (model, `make model` of commit 927bf91, 22 s). Figures from the CI run of commit f55896f, equal to those of `signoff sim signoff/kilar.toml model` of commit 59603a1:
+The `model` bench simulates each block at its corner through its own decks in `benches/model/` (detector, low-pass, averager, comparator, line and a line of 36 mismatched stages), runs the extracted front end on the front-end pattern, fits the parameters and writes them with their sources to `parameters.json`, then runs the model on the same pattern and over 10^6 bits at a 15% index. `model/typical.json` comes from its typical run of commit f32d580, and `make model` runs 10^6 bits from it: 0 errors, with the smallest margin of a falling edge 36.2 ns and the mean 49.2 ns (model, `make model` on the clean clone of commit f55896f, 18 s). Figures from the CI run of commit f55896f, equal to those of `signoff sim signoff/kilar.toml model` of commit 59603a1:
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
@@ -163,7 +163,7 @@ The `model` bench simulates each block at its corner through its own decks in `b
 | Newton iterations of one corner, of them the front end's | 669,552 and 396,869 | 655,870 and 393,152 | 665,934 and 402,700 |
 | run time in CI, beside seven other simulations | 616 s | 632 s | 612 s |
 
-The model meets the specification's 2 ns at typical, the row's only corner. At slow_cold it gives 3.8 ns less than the extracted front end, because its width error moves with the carrier phase differently from the circuit's (its worst phase is 90 deg there, the circuit's 270 deg). At typical the model decodes without error down to an 8% index, with the smallest margin falling from 34.8 ns at 30% to 16.6 ns at 8% (10^5 bits an index, `python3 -m model sweep`).
+The model meets the specification's 2 ns at typical, the row's only corner. At slow_cold it gives 3.8 ns less than the extracted front end, because its width error moves with the carrier phase differently from the circuit's (its worst phase is 90 deg there, the circuit's 270 deg). At typical the model decodes without error down to an 8% index, with the smallest margin falling from 34.8 ns at 30% to 16.6 ns at 8% (model, 10^5 bits an index, `python3 -m model sweep` on the clean clone of commit f55896f).
 
 ### Test mode
 
