@@ -66,6 +66,21 @@ def crossing(times, values, level, after, rising):
     return times[index] + fraction * (times[index + 1] - times[index])
 
 
+def forward_jacobian(run, deltas):
+    """Return a forward-difference Jacobian of run, which takes one parameter set a column.
+
+    The base point and every step go into a single vectorised run, which keeps
+    each fit to a few seconds.
+    """
+    def jacobian(values):
+        columns = [values] + [values + np.eye(len(values))[index] * deltas[index]
+                              for index in range(len(values))]
+        runs = run(np.array(columns))
+        return (runs[:, 1:] - runs[:, :1]) / deltas[None, :]
+
+    return jacobian
+
+
 # Tank
 
 def tank_parameters(deck):
@@ -104,11 +119,7 @@ def fit_gate(data, bias):
 
 
 def fit_hold(data, supply):
-    """Fit the hold node's pull-up, follower and feedthrough to its run.
-
-    Every Jacobian column is one column of a single vectorised run of the
-    hold equation, which keeps the fit to a few seconds.
-    """
+    """Fit the hold node's pull-up, follower and feedthrough to its run."""
     gate, hold = data["gate"], data["hold"]
     names = ["hold_slew_v_per_s", "pullup_knee_v", "follower_vsg_v", "follower_slope_v",
              "gate_feedthrough"]
@@ -125,13 +136,7 @@ def fit_hold(data, supply):
     def residual(values):
         return run(values)[:, 0] - hold
 
-    def jacobian(values):
-        columns = [values] + [values + np.eye(len(values))[index] * deltas[index]
-                              for index in range(len(values))]
-        runs = run(np.array(columns))
-        return (runs[:, 1:] - runs[:, :1]) / deltas[None, :]
-
-    result = least_squares(residual, [4.0, 0.3, 0.4, 0.04, 0.05], jac=jacobian,
+    result = least_squares(residual, [4.0, 0.3, 0.4, 0.04, 0.05], jac=forward_jacobian(run, deltas),
                            bounds=([0.5, 0.02, 0.1, 0.01, 0.0], [50, 2.0, 1.0, 0.2, 0.5]))
     fitted = {name: float(result.x[index] * scale[index]) for index, name in enumerate(names)}
     return fitted, float(np.sqrt(np.mean(result.fun ** 2)))
@@ -217,13 +222,7 @@ def fit_lowpass_slew(folder, linear):
     def residual(values):
         return run(values)[:, 0] - lpf
 
-    def jacobian(values):
-        columns = [values] + [values + np.eye(len(values))[index] * deltas[index]
-                              for index in range(len(values))]
-        runs = run(np.array(columns))
-        return (runs[:, 1:] - runs[:, :1]) / deltas[None, :]
-
-    result = least_squares(residual, [2.0, 2.0, 0.0], jac=jacobian,
+    result = least_squares(residual, [2.0, 2.0, 0.0], jac=forward_jacobian(run, deltas),
                            bounds=([0.05, 0.05, -0.5], [50.0, 50.0, 0.5]))
     return {name: float(result.x[index] * scale[index]) for index, name in enumerate(names)}
 
