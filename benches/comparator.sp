@@ -81,6 +81,7 @@ let hysteresis_mv = (trip_rise - trip_fall) * 1e3
 let offset_mv = ((trip_rise + trip_fall) / 2 - level) * 1e3
 let delay_rise_ns = (edge_up - balance_down) * 1e9
 let delay_fall_ns = (edge_down - balance_up) * 1e9
+let delay_difference_ns = delay_rise_ns - delay_fall_ns
 let supply_ua = -supply * 1e6
 echo "trip_rise_mv = $&trip_rise_mv"
 echo "trip_fall_mv = $&trip_fall_mv"
@@ -88,6 +89,7 @@ echo "hysteresis_mv = $&hysteresis_mv"
 echo "offset_mv = $&offset_mv"
 echo "delay_rise_ns = $&delay_rise_ns"
 echo "delay_fall_ns = $&delay_fall_ns"
+echo "delay_difference_ns = $&delay_difference_ns"
 echo "supply_ua = $&supply_ua"
 .endc
 .end

@@ -27,17 +27,20 @@ XCLK pwmq pwm vdd vdd vdd 0 sg13g2_dfrbpq_1
 XAND pwma pwm vdd vdd 0 sg13g2_and2_1
 
 * The low-pass with one loop opened at a time
+* Each copy drives a comparator, whose preamplifier pair adds about 1.5 pF to C2.
 * A 1 H coil closes the loop at DC and a 1 F capacitor injects the test signal, so the
 * operating point is that of the closed filter.
 VIN in 0 {venv}
 XOUTER in outa loopa outa vbn vdd 0 lowpass
 XWA outa 0 cparasitic c=10f
+XCMPA in outa slicea vbn vdd 0 comparator
 LBA outa loopa 1
 CBA loopa inja 1
 VINJA inja 0 dc 0 ac 1
 
 XINNER in outb outb loopb vbn vdd 0 lowpass
 XWB outb 0 cparasitic c=10f
+XCMPB in outb sliceb vbn vdd 0 comparator
 LBB outb loopb 1
 CBB loopb injb 1
 VINJB injb 0 dc 0 ac 1

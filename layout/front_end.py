@@ -34,6 +34,7 @@ GAP = 0.6
 NMOS_W, NMOS_L = 2.0, 2.0
 PMOS_W, PMOS_L = 2.0, 1.0
 CAP_SIDE = 48.0
+C2_SIDE = 38.0
 
 
 def layer(name):
@@ -231,9 +232,9 @@ def lowpass():
     # Place the capacitors above, C1 as two units beside C2
     y_cap = 24.0
     x_caps = [-2.0, -2.0 + CAP_SIDE + 2.0, -2.0 + 2 * (CAP_SIDE + 2.0)]
-    cmim = layout.create_cell("cmim", "SG13_dev", {"w": f"{CAP_SIDE}u", "l": f"{CAP_SIDE}u"})
-    for x in x_caps:
-        place(cell, cmim, x, y_cap)
+    # C2 is drawn smaller by the comparator's input capacitance
+    for x, side in zip(x_caps, (CAP_SIDE, CAP_SIDE, C2_SIDE)):
+        place(cell, layout.create_cell("cmim", "SG13_dev", {"w": f"{side}u", "l": f"{side}u"}), x, y_cap)
     box(cell, "Metal5", x_caps[0] - 0.6, y_cap - 0.6, x_caps[-1] + CAP_SIDE + 0.6, y_cap + CAP_SIDE + 0.6)
 
     # Tie the bottom plates to VSS
@@ -285,8 +286,8 @@ def comparator():
     tail_units = [("VBN", "VSS", "TAIL")]
     tail_cols = mos_row(cell, "nmos", 2.0, 2.0, tail_units, 0.0, y_nmos, 0)
     pair_units = [("VSS", "VSS", "VSS"),
-                  ("INP", "TAIL", "A"), ("INN", "TAIL", "B"), ("INN", "TAIL", "B"), ("INP", "TAIL", "A"),
-                  ("INP", "A", "TAIL"), ("INN", "B", "TAIL"), ("INN", "B", "TAIL"), ("INP", "A", "TAIL"),
+                  ("AMPP", "TAIL", "A"), ("AMPN", "TAIL", "B"), ("AMPN", "TAIL", "B"), ("AMPP", "TAIL", "A"),
+                  ("AMPP", "A", "TAIL"), ("AMPN", "B", "TAIL"), ("AMPN", "B", "TAIL"), ("AMPP", "A", "TAIL"),
                   ("VSS", "VSS", "VSS")]
     pair_pitch = 2 * 0.34 + 3.0 + GAP
     pair_x0 = 2 * 0.34 + 2.0 + GAP
@@ -317,10 +318,10 @@ def comparator():
     load_x0 = (pair_x0 + pair_right) / 2 - load_width / 2
     load_cols = []
     for index, unit in enumerate(load_units):
-        # Draw the cross-coupled units 1.2 um wide, the diodes and dummies 1 um
-        w = 1.0 if unit[0] in unit[1:] else 1.2
+        # Draw the cross-coupled units 3 um wide, the diodes and dummies 1.5 um
+        w = 1.5 if unit[0] in unit[1:] else 3.0
         load_cols += mos_row(cell, "pmos", w, 2.0, [unit], load_x0 + index * load_pitch, y_pmos, 0)
-    box(cell, "pSD", load_x0 - 0.18, y_pmos - 0.30, load_x0 + load_width + 0.18, y_pmos + 1.5)
+    box(cell, "pSD", load_x0 - 0.18, y_pmos - 0.30, load_x0 + load_width + 0.18, y_pmos + 3.3)
     side_units = [("VDD", "VDD", "VDD"), ("A", "MIRROR", "VDD"), ("B", "VDD", "STAGE"), ("VDD", "VDD", "VDD")]
     side_cols = mos_row(cell, "pmos", 1.0, 1.0, side_units, stage_x0, y_pmos, stage_pitch)
     inverter_p = [("STAGE", "VDD", "OUT")]
@@ -353,7 +354,7 @@ def comparator():
 
     # Tie the gates to their tracks, the dummies to the rails
     gate_rows = [(nmos_units, nmos_cols, y_nmos, "VSS", y_nmos - 3.0,
-                  {"VBN": y_nmos - 1.2, "INP": y_nmos - 1.8, "INN": y_nmos - 2.4, "STAGE": y_nmos - 1.2}),
+                  {"VBN": y_nmos - 1.2, "AMPP": y_nmos - 1.8, "AMPN": y_nmos - 2.4, "STAGE": y_nmos - 1.2}),
                  (pmos_units, pmos_cols, y_pmos, "VDD", y_pmos - 3.2,
                   {"A": y_pmos - 1.2, "B": y_pmos - 2.4, "STAGE": y_pmos - 1.8})]
     gate_ends = {}
@@ -367,9 +368,10 @@ def comparator():
                 low, high = gate_ends.get((y0, gate), (x, x))
                 gate_ends[(y0, gate)] = (min(low, x), max(high, x))
 
-    # Run the gate tracks to the ports and columns
-    for net in ("VBN", "INP", "INN"):
-        hline(cell, "Metal2", x_left, gate_ends[(y_nmos, net)][1] + 0.15, gate_rows[0][5][net], TRACK_WIDTH)
+    # Run the gate tracks to the preamplifier's columns and the VBN port
+    x_port, x_ampp, x_ampn, x_vbn = x_left - 4.5, x_left - 1.0, x_left - 2.0, x_left - 3.0
+    for net, x_start in (("VBN", x_port), ("AMPP", x_ampp), ("AMPN", x_ampn)):
+        hline(cell, "Metal2", x_start - 0.2, gate_ends[(y_nmos, net)][1] + 0.15, gate_rows[0][5][net], TRACK_WIDTH)
     for y0, net, y, x_end in ((y_nmos, "STAGE", y_nmos - 1.2, x_stage), (y_pmos, "A", y_pmos - 1.2, x_a),
                               (y_pmos, "B", y_pmos - 2.4, x_b), (y_pmos, "STAGE", y_pmos - 1.8, x_stage)):
         low, high = gate_ends[(y0, net)]
@@ -401,18 +403,102 @@ def comparator():
     vline(cell, "Metal3", x_vss, rails["VSS"][0] + 0.2, rails["VSS"][1] + 0.6, COLUMN_WIDTH)
     vline(cell, "Metal3", x_vdd, rails["VDD"][0] + 0.3, rails["VDD"][1] + 0.7, COLUMN_WIDTH)
 
+    # Draw the preamplifier below
+    y_vss_low, y_vdd_line = preamplifier(cell, x_port, x_ampp, x_ampn, x_vbn, x_vss, x_vdd,
+                                         gate_rows[0][5], rails["VDD"][1] + 2.3)
+    vline(cell, "Metal3", x_vss, y_vss_low + 0.2, rails["VSS"][0] + 0.6, COLUMN_WIDTH)
+    vline(cell, "Metal3", x_vdd, rails["VDD"][1] + 0.3, y_vdd_line + 0.2, COLUMN_WIDTH)
+
     # Label the ports
-    for net in ("VBN", "INP", "INN"):
-        port(cell, net, "Metal2", x_left + 0.2, gate_rows[0][5][net])
+    port(cell, "VBN", "Metal2", x_port, gate_rows[0][5]["VBN"])
     port(cell, "OUT", "Metal3", x_out, y_nmos + 9.0)
     port(cell, "VSS", "Metal3", x_vss, rails["VSS"][0] + 0.4)
     port(cell, "VDD", "Metal3", x_vdd, rails["VDD"][0] + 0.5)
     return cell
 
 
-def resistor(cell, l, bends, x, y):
+def preamplifier(cell, x_port, x_ampp, x_ampn, x_vbn, x_vss, x_vdd, stage_gates, y_vdd_line):
+    """Draw the comparator's preamplifier under the hysteresis stage.
+
+    Returns the y of its substrate tie and of the VDD line that feeds its loads."""
+    y_row = -75.0
+    w, l = 72.0, 5.0
+
+    # Place the tail, then the pair and dummies common-centroid
+    tail_units = [("VBN", "VSS", "PTAIL")]
+    tail_cols = mos_row(cell, "nmos", 4.0, 2.0, tail_units, 0.0, y_row, 0)
+    pair_units = [("VSS", "VSS", "VSS"), ("INP", "PTAIL", "AMPN"), ("INN", "PTAIL", "AMPP"),
+                  ("INN", "AMPP", "PTAIL"), ("INP", "AMPN", "PTAIL"), ("VSS", "VSS", "VSS")]
+    pitch = 2 * 0.34 + l + GAP
+    x0 = 2 * 0.34 + 2.0 + GAP
+    pair_cols = mos_row(cell, "nmos", w, l, pair_units, x0, y_row, pitch)
+    x_row_right = x0 + (len(pair_units) - 1) * pitch + 2 * 0.34 + l
+
+    # Wire the drains and sources to tracks above the row, the dummies to the stage's VSS rail
+    tracks = {"PTAIL": y_row + w + 1.0, "AMPN": y_row + w + 1.6, "AMPP": y_row + w + 2.2}
+    units, cols = tail_units + pair_units, tail_cols + pair_cols
+    stubs(cell, tail_units, tail_cols, y_row, 4.0, tracks, 0.4)
+    stubs(cell, pair_units, pair_cols, y_row, w, tracks, 0.4)
+    tracks_span(cell, units, cols, tracks, {})
+    for net, x in (("AMPN", x_ampn), ("AMPP", x_ampp)):
+        hline(cell, "Metal2", x - 0.2, x_row_right, tracks[net], TRACK_WIDTH)
+        via(cell, x, tracks[net], "Metal2", "Metal3")
+
+    # Tie the gates to tracks under the row, the dummies to the tie below
+    gate_tracks = {"VBN": y_row - 1.2, "INP": y_row - 1.8, "INN": y_row - 2.4}
+    y_tie = y_row - 3.6
+    gate_ends = {}
+    for (gate, _, _), (_, _, x) in zip(units, cols):
+        if gate == "VSS":
+            vline(cell, "Metal1", x, y_row - 0.5, y_tie + 0.6, STUB_WIDTH)
+        else:
+            vline(cell, "Metal1", x, y_row - 0.5, gate_tracks[gate] - 0.15, STUB_WIDTH)
+            via(cell, x, gate_tracks[gate], "Metal1", "Metal2", pads=False)
+            gate_ends[gate] = max(gate_ends.get(gate, x), x)
+    for net, y in gate_tracks.items():
+        hline(cell, "Metal2", x_port - 0.2, gate_ends[net] + 0.15, y, TRACK_WIDTH)
+    via(cell, x_vbn, gate_tracks["VBN"], "Metal2", "Metal3")
+    via(cell, x_vbn, stage_gates["VBN"], "Metal2", "Metal3")
+    vline(cell, "Metal3", x_vbn, gate_tracks["VBN"] - 0.2, stage_gates["VBN"] + 0.2, COLUMN_WIDTH)
+
+    # Place the loads to the left, each end to its output column or the VDD column
+    x_res, x_supply = x_port - 62.0, x_port - 64.0
+    reached = {x_ampp: [tracks["AMPP"], stage_gates["AMPP"]], x_ampn: [tracks["AMPN"], stage_gates["AMPN"]]}
+    supply_ys = []
+    for y, x_column in ((-3.0, x_ampp), (-31.0, x_ampn)):
+        supply, output = resistor(cell, 48.56, 4, x_res, y, w=5.0)
+        via(cell, output.x, output.y, "Metal1", "Metal2", pads=False)
+        hline(cell, "Metal2", output.x - 0.2, x_column + 0.2, output.y, TRACK_WIDTH)
+        via(cell, x_column, output.y, "Metal2", "Metal3")
+        reached[x_column].append(output.y)
+        hline(cell, "Metal1", x_supply - 0.2, supply.x + 0.13, supply.y, TRACK_WIDTH)
+        via(cell, x_supply, supply.y, "Metal1", "Metal3")
+        supply_ys.append(supply.y)
+    for x, ys in reached.items():
+        vline(cell, "Metal3", x, min(ys) - 0.2, max(ys) + 0.2, COLUMN_WIDTH)
+    for x in (x_ampp, x_ampn):
+        via(cell, x, stage_gates["AMPP" if x == x_ampp else "AMPN"], "Metal2", "Metal3")
+
+    # Feed the loads from the stage's VDD column over the top
+    vline(cell, "Metal3", x_supply, min(supply_ys) - 0.2, y_vdd_line + 0.2, COLUMN_WIDTH)
+    hline(cell, "Metal2", x_supply - 0.2, x_vdd + 0.2, y_vdd_line, TRACK_WIDTH)
+    via(cell, x_supply, y_vdd_line, "Metal2", "Metal3")
+    via(cell, x_vdd, y_vdd_line, "Metal2", "Metal3")
+
+    # Draw the substrate tie along the bottom
+    ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{x_row_right - x_supply + 1.0:.2f}u", "l": "0.8u"})
+    place(cell, ptap, x_supply - 0.5, y_tie)
+    via(cell, x_vss, y_tie + 0.4, "Metal1", "Metal3")
+
+    # Label the inputs
+    for net in ("INP", "INN"):
+        port(cell, net, "Metal2", x_port, gate_tracks[net])
+    return y_tie, y_vdd_line
+
+
+def resistor(cell, l, bends, x, y, w=0.5):
     """Place an rhigh with its strips along x and return its left and right contacts."""
-    pcell = layout.create_cell("rhigh", "SG13_dev", {"w": "0.5u", "l": f"{l}u", "b": bends})
+    pcell = layout.create_cell("rhigh", "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "b": bends})
     trans = db.DTrans(x, y) * db.DTrans.R270
     cell.insert(db.DCellInstArray(pcell.cell_index(), trans))
     pins = db.Region(pcell.begin_shapes_rec(layout.layer(8, 2)))
