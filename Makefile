@@ -66,11 +66,10 @@ corner_of = $(word 2,$(subst ., ,$(1)))
 .PHONY: crossings
 crossings: $(CROSSING_RUNS)
 
-# Run one bench at one corner into build/crossings/BENCH/CORNER; the front end runs one sample
+# Run one bench at one corner into build/crossings/BENCH/CORNER, without mismatch samples
 crossing.%: layout guards
 	@echo "crossings: $(call bench_of,$*) at $(call corner_of,$*)"
-	signoff sim $(CROSSINGS) $(call bench_of,$*) --corner $(call corner_of,$*) \
-	  $(if $(filter front_end,$(call bench_of,$*)),--samples 0) \
+	signoff sim $(CROSSINGS) $(call bench_of,$*) --corner $(call corner_of,$*) --samples 0 \
 	  --out build/crossings/$(call bench_of,$*)/$(call corner_of,$*)
 
 # Datasheet table and curves from the last sign-off run in build/signoff

@@ -399,3 +399,30 @@ Averager bench lost its operating point at a crossing
 -----------------------------------------------------
 
 At ss, 0 C and 1.08 V with best-case passives (the crossing ``slow_cold_high_crossed`` at its low supply end) the ``averager`` bench found no unity-gain crossing in its acquisition loop, and its offset row gave no value. The circuit was not at fault. Every stepping method failed within the 500 first iterations, and the transient operating point that ngspice falls back on ended with the 1 GH loop coils' currents unsettled, so the loop outputs sat at 0.09 and 0.82 V against a 0.515 V input, and the acquisition loop read -55 dB at 10 Hz. The same fallback left a transient averager's VTH at 0.24 V, and its offset read -22 mV after 41 us. With 2000 first iterations plain Newton converges there, and both loops give 84 and 89 deg, the offset 0.050 mV and the time constant 8.0 us (``signoff sim`` of the crossing, extracted averager). The figures at the three corners are unchanged.
+
+Comparator preamplifier against the hysteresis stage's input range
+------------------------------------------------------------------
+
+The comparator's offset was 0.99 mV sigma over 30 samples, nine tenths of it from the one-stage comparator's 60 um2 pair and its small PMOS loads. A preamplifier with an NMOS pair and rhigh loads now sets the offset, and the hysteresis stage follows it. The first cuts failed on the stage's input range, found with the comparator bench on the schematic outside CI (the preamplifier's sizes as parameters):
+
+- With a 5 uA tail and 146 kOhm loads the preamplifier's output crossed 56 to 66 ns after the input balance, and the comparator took 80 to 97 ns. A 10 uA tail with half the load gives the same gain at half the delay.
+- The stage alone loses its hysteresis when its inputs sit high: at slow_cold it fell from 5.7 mV with its inputs at 0.56 V to 2.9 mV at 0.75 V and 1.5 mV at 0.85 V, because its input pair's drains sit only a PMOS Vsg below VDD. The loads' drop must therefore stay near 0.4 V at every corner, while rhigh and the fixed tail current move it by a factor of two between slow_cold and fast_hot. With 53 kOhm loads the hysteresis at fast_hot fell to 1.9 mV and the delay difference reached -6.7 ns.
+- With 73 kOhm loads (0.36 V of drop at typical) fast_hot held, but at slow_cold the winning preamplifier device ran deep into triode once fully steered, and its recovery depended on the input's common mode, so the rising and falling delays differed by 3.2 ns.
+
+The stage's diode loads are now 1.5 um and its cross-coupled loads 3 um (twice the diodes, so about 40 mV of hysteresis at the stage). The lower Vsg lets the stage take inputs up to about 0.8 V at slow_cold, so 70 kOhm loads serve every corner. On the drawn cell (``signoff sim signoff/kilar.toml comparator``) the comparator gives 8.2, 7.0 and 8.9 mV of hysteresis and -0.62, -1.36 and -2.25 ns of delay difference at typical, slow_cold and fast_hot, and 0.248 mV of offset sigma over 30 samples at typical. Its delay is 76 ns at typical, against 55 ns before, which the loop and the decoder do not see because both edges move together.
+
+The large pair also couples the low-pass swing into VTH. In a deck outside the project with the comparator's INP on 10 pF behind 800 kOhm (the averager's output impedance) and its INN swung by 200 mV, VTH followed with an 11.4 mV square wave, against 1.7 mV with the one-stage comparator, and its mean moved by 0.04 mV. The coupling is capacitive and follows the signal, so it scales the swing at the comparator by about 6% and does not shift the threshold's mean. The front-end bench takes it into account when it releases the threshold (below).
+
+Low-pass phase margin with the comparator as its load
+-----------------------------------------------------
+
+The preamplifier's pair adds about 1.4 pF of gate capacitance to the low-pass output, which adds to C2 and raises Q. With the low-pass bench's filter copies loaded by a comparator, the phase margin at typical fell from 68.7 to 61.6 deg. C2 is now a 38 um cap_cmim unit (2.2 pF) in place of 48 um, so C2 with the comparator's input is again about half of C1. The margin is 67.0, 67.3 and 66.6 deg and the rejection 31.1, 31.8 and 30.2 dB at typical, slow_cold and fast_hot (``signoff sim`` of the lowpass bench, extracted low-pass and comparator).
+
+Front-end bench released the threshold off its settled path
+-----------------------------------------------------------
+
+The front-end bench released VTH at its time mean, extrapolated from a settling run on zeros, at the start of the first measured bit. With the one-stage comparator VTH then sat 0.5 to 1.3 mV above the release value over the measured bits. With the preamplifier the bench failed outright: the input pair couples about 6% of the low-pass swing into VTH, so at a bit boundary VTH sits about 6 mV above its mean over the bit, and a VTH released at its mean started several mV off its settled path. In ``signoff sim`` runs of the bench at typical outside CI, VTH moved 4.7 mV from the first measured bit to the last, and the measurement refused the run.
+
+Two other releases were tried and dropped. Releasing each phase where VTH's mean over the measured bits equals the release value converged in two runs, but left VTH 4.6 mV below the zeros' level and climbing, because that mean holds the pattern's own wander (about 0.8 mV at typical) and the coupled ripple. Releasing at the first PWM rising edge at the value read at the zeros' rising edges left the first measured pulse 9 ns narrower than the rest, since the comparator's edge had already kicked VTH when the hold opened.
+
+The settling run now reads VTH at the bit boundaries, where the pattern runs release it, and extrapolates that value. Each phase is then checked at the starts of bits 7, 8 and 11, which follow as many 40% as 60% ones, so a settled VTH is back at its release value there. A phase that misses by more than 0.15 mV runs again from the corrected release (twice the miss, since a miss has decayed to about half at those bits). At typical without mismatch, phases 0 and 1 passed at once, and phases 2 and 3 (0.18 and -0.6 mV off) needed a second run. The measurement prints the worst phase's miss as ``vth_release_mv`` (0.13 mV in that run) and refuses a run beyond 0.3 mV. The run gave a worst pulse of +6.0 ns at 270 deg, a mean error of +1.5 ns and a carrier-phase spread of 1.3 ns, against +10.0, +4.5 and 3.2 ns with the one-stage comparator and the old release (``signoff sim signoff/kilar.toml front_end --corner typical --samples 0``, extracted front end).

@@ -244,6 +244,57 @@ Cases of the second reading of the corners review
      - The change was reviewed before the swap (above), and receiver_fast presets the new cells' storage nodes.
      - ``receiver_fast`` at typical
 
+Findings on the drawn front end
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R19
+     - Over 30 samples the worst pulse of 24 samples lay at +5 to +16 ns and of six at -10 to -6 ns, so the mean and 3 sigma reached 29.4 ns although no sample exceeded 16 ns. The comparator's offset (0.99 mV sigma) gave nine tenths of the offset variance.
+     - blocks duty_cycle_distortion
+     - A preamplifier ahead of the hysteresis stage sets the comparator's offset: an NMOS pair of 720 um2 a side in weak inversion, two 70 kOhm rhigh loads of 1,300 um2 each and a 10 uA tail, gain about 8 at typical. The hysteresis stage keeps its nodes and delays, with its cross-coupled loads at twice its diodes for 7 to 9 mV at the comparator's input. The low-pass's C2 is smaller by the pair's input capacitance. On the drawn cell the offset sigma is 0.248 mV, the averager's 0.360 mV.
+     - project rows comparator_offset_sigma (0.3 mV), averager_offset_sigma (0.4 mV) and comparator_delay_difference (3 ns); ``front_end`` 30-sample run (duty_cycle_distortion)
+   * - R22
+     - In every run of the 30 samples VTH over the measured pulses sat 0.5 to 1.3 mV above the value at which the bench released it.
+     - erodes duty_cycle_distortion
+     - The bench released VTH at its time mean, while VTH at the release instant sits elsewhere on its ripple. With the preamplifier the comparator couples about 6% of the low-pass swing into VTH, so at a bit boundary VTH sits about 6 mV above its mean. The settling run now reads VTH at the bit boundaries, where the pattern runs release it, and each phase is released at its own settled value. The measurement prints vth_release_mv, VTH at the starts of the bits that follow as many 40% as 60% ones less its value at release, and refuses a run beyond 0.3 mV. VTH's plain mean over the measured bits is not used, because the pattern's own wander puts it about 0.8 mV above a settled release.
+     - ``front_end`` post script (kilar.measure) and its pytest cases; the 30-sample run
+
+Cases of the second reading of the drawn-front-end review
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - case
+     - failing case
+     - disposition
+     - test or run
+   * - 1
+     - Drawing the delay line flattens it, so guards and measurements on its inner nets would watch new, undriven nodes, and the stage-capacitor fault would not rebuild the drawing.
+     - Not built yet: the loop's core is still a schematic. The drawn line must label every node a bench reads and move the guards with it, and the fault must rebuild the layout. Until then the guards' span check fails any guard whose node does not span its window.
+     - ``kilar.guards`` span check in every receiver run
+   * - 2
+     - Two offsets of 0.4 mV each give 1.7 ns of width sigma, so one of 30 samples may flip side.
+     - The comparator is held to 0.3 mV and the averager to 0.4 mV, about 0.44 mV combined.
+     - comparator_offset_sigma, averager_offset_sigma
+   * - 3
+     - A one-stage comparator with a 400 um2 pair would slow to about 100 ns and widen its rise-fall difference, and the low-pass bench loaded its output with 10 fF only.
+     - A preamplifier with rhigh loads sets the offset. The rise-fall difference is held to 3 ns at every corner, and the low-pass bench loads both filter copies with a comparator.
+     - comparator_delay_difference; lowpass rows filter_rejection and lowpass_phase_margin
+   * - 5
+     - Larger pairs, loads and dummies could take receiver_fast past its 300 million MOS evaluations.
+     - The preamplifier adds 7 MOS to the receiver (two 72 um units a side, two dummies and the tail), 619 to 626 with the bench's loads. Its loads are rhigh.
+     - README cost table from the CI run's rusage
+
 Departures from the plan
 ------------------------
 

@@ -15,6 +15,7 @@ SAMPLE_LEAD_NS = 1.0
 ALIGN_SPAN_BITS = 8
 PULSE_SEARCH_NS = 600.0
 VTH_SETTLED_MV = 3.0
+VTH_RELEASE_MV = 0.3
 WIDTH_TIE_NS = 0.001
 SUPPLY_SETTLED_SHARE = 0.9
 HYSTERESIS_SHARE = 0.1
@@ -370,6 +371,29 @@ def threshold_drift(waveform, starts, measured):
     return window_mean(time, vth, last, last + period) - window_mean(time, vth, first, first + period)
 
 
+def threshold_release(waveform, starts, widths, measured, tie=WIDTH_TIE_NS * 1e-9):
+    """Return vth's mean at the balanced measured bits' starts less its value at release.
+
+    The bench releases vth where the first measured bit starts. A later bit
+    whose measured predecessors are as much wider as narrower than the lead-in
+    zeros starts with the threshold's wander where it was at release, so a
+    settled vth is back at its released value there. Reading vth at bit starts
+    leaves out the low-pass ripple that the comparator couples into it.
+    """
+    time, vth = waveform["time"], waveform["vth"]
+    chosen = np.nonzero(measured)[0]
+    zero = float(np.median(widths[~measured])) if (~measured).any() else float(np.median(widths))
+    balance = np.concatenate(([0.0], np.cumsum(widths[chosen] - zero)[:-1]))
+    balanced = [starts[k] for k, offset in zip(chosen[1:], balance[1:]) if abs(offset) <= tie]
+    if not balanced:
+        raise MeasureError("no measured bit starts with the wander of the released one")
+    if balanced[-1] > time[-1]:
+        raise MeasureError(f"waveform ends at {time[-1] * 1e9:.1f} ns, before the bit at "
+                           f"{balanced[-1] * 1e9:.1f} ns")
+    released = float(np.interp(starts[chosen[0]], time, vth))
+    return float(np.mean(np.interp(balanced, time, vth))) - released
+
+
 def phase_spread(errors_by_phase):
     """Return the largest less the smallest of the phases' mean errors."""
     means = [float(np.mean(errors)) for errors in errors_by_phase if len(errors)]
@@ -392,20 +416,29 @@ def worst_phase(errors_by_phase, tie=WIDTH_TIE_NS * 1e-9):
 
 
 def front_end_figures(waveforms, starts, widths, measured):
-    """Return dcd_ns, dcd_mean_ns, phase_spread_ns and worst_phase_deg over every phase."""
-    errors_by_phase = []
+    """Return dcd_ns, dcd_mean_ns, phase_spread_ns, worst_phase_deg and vth_release_mv."""
+    errors_by_phase, releases = [], []
     for phase, waveform in enumerate(waveforms):
         drift = threshold_drift(waveform, starts, measured)
         if abs(drift) * 1e3 > VTH_SETTLED_MV:
             raise MeasureError(f"phase {phase}: vth moved {drift * 1e3:.2f} mV from the first "
                                f"measured bit to the last, more than {VTH_SETTLED_MV} mV; "
                                "the averager has not settled")
+
+        # Refuse a threshold released away from where it settles
+        release = threshold_release(waveform, starts, widths, measured)
+        if abs(release) * 1e3 > VTH_RELEASE_MV:
+            raise MeasureError(f"phase {phase}: vth at the balanced bits' starts is "
+                               f"{release * 1e3:.2f} mV from its value at release, more than "
+                               f"{VTH_RELEASE_MV} mV; the threshold was not released where it settles")
+        releases.append(release)
         errors_by_phase.append(pulse_errors(waveform, starts, widths, measured))
     errors = [error for phase_errors in errors_by_phase for error in phase_errors]
     return {"dcd_ns": worst_signed(errors) * 1e9,
             "dcd_mean_ns": float(np.mean(errors)) * 1e9,
             "phase_spread_ns": phase_spread(errors_by_phase) * 1e9,
-            "worst_phase_deg": worst_phase(errors_by_phase) * 360 // len(errors_by_phase)}
+            "worst_phase_deg": worst_phase(errors_by_phase) * 360 // len(errors_by_phase),
+            "vth_release_mv": worst_signed(releases) * 1e3}
 
 
 # Command line
@@ -462,7 +495,10 @@ def format_value(value):
     """Return a figure as printed."""
     if isinstance(value, (int, np.integer)):
         return str(int(value))
-    return f"{value:.4f}"
+
+    # Print a value that rounds to zero without a sign
+    text = f"{value:.4f}"
+    return text.lstrip("-") if float(text) == 0 else text
 
 
 def main(argv=None):

@@ -85,8 +85,11 @@ def receiver_waveform(delays_ns, steady_ns, bits, period, flips=(), stuck=False,
     return sample(corners, end)
 
 
-def front_end_waveform(phase, errors_ns, drift_mv=0.0, end=12.05 * US, skip=()):
-    """Return a front-end run whose pulse k is widened by errors_ns[k]."""
+def front_end_waveform(phase, errors_ns, drift_mv=0.0, end=12.05 * US, skip=(), release_mv=0.0):
+    """Return a front-end run whose pulse k is widened by errors_ns[k].
+
+    vth ramps by drift_mv over 12 us, and steps by release_mv just after the
+    first measured bit starts, where the bench releases it."""
     starts, widths, _ = measure.read_pattern(PATTERN)
     rises, falls = [], []
     for k, (start, width) in enumerate(zip(starts, widths)):
@@ -95,9 +98,12 @@ def front_end_waveform(phase, errors_ns, drift_mv=0.0, end=12.05 * US, skip=()):
         rise = start + FRONT_END_DELAY + 5 * NS * phase
         rises.append(rise)
         falls.append(rise + width + errors_ns[k] * NS)
+    release = 3.0 * US
     corners = {
         "pwm": logic_corners(rises, falls, end),
-        "vth": [(0.0, 0.55), (end, 0.55 + drift_mv * 1e-3 * end / (12 * US))],
+        "vth": [(0.0, 0.55), (release, 0.55 + drift_mv * 1e-3 * release / (12 * US)),
+                (release + EDGE, 0.55 + (drift_mv * release / (12 * US) + release_mv) * 1e-3),
+                (end, 0.55 + (drift_mv * end / (12 * US) + release_mv) * 1e-3)],
         "vdd": [(0.0, VDD), (end, VDD)],
     }
     return sample(corners, end)
@@ -397,9 +403,60 @@ def test_front_end_unsettled_threshold_fails(tmp_path, monkeypatch, capsys):
 
 def test_front_end_small_threshold_drift_passes():
     starts, widths, measured = measure.read_pattern(PATTERN)
-    waveforms = [front_end_waveform(phase, [2.0] * 12, drift_mv=1.0) for phase in range(4)]
+    waveforms = [front_end_waveform(phase, [2.0] * 12, drift_mv=0.5) for phase in range(4)]
     figures = measure.front_end_figures(waveforms, starts, widths, measured)
     assert figures["dcd_ns"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_front_end_release_is_balanced_starts_less_value_at_release():
+    starts, widths, measured = measure.read_pattern(PATTERN)
+    waveform = front_end_waveform(0, [0.0] * 12, release_mv=0.2)
+    assert measure.threshold_release(waveform, starts, widths, measured) * 1e3 == pytest.approx(0.2, abs=0.005)
+
+    # The pattern's balanced bits start at 7, 8 and 11 us, so a ramp of 1 mV over 12 us is
+    # read there against bit 3's start
+    waveform = front_end_waveform(0, [0.0] * 12, drift_mv=1.0)
+    expected = ((7.0 + 8.0 + 11.0) / 3 - 3.0) / 12
+    assert measure.threshold_release(waveform, starts, widths, measured) * 1e3 == pytest.approx(expected, abs=0.005)
+
+
+def test_front_end_release_needs_a_balanced_bit():
+    starts = np.array([0.0, 1.0, 2.0, 3.0]) * US
+    widths = np.array([500.0, 400.0, 500.0, 500.0]) * NS
+    measured = np.array([False, True, True, True])
+    waveform = front_end_waveform(0, [0.0] * 12)
+    with pytest.raises(measure.MeasureError, match="wander of the released one"):
+        measure.threshold_release(waveform, starts, widths, measured)
+
+
+@pytest.mark.parametrize("releases, expected", [
+    ([0.1, -0.25, 0.05, 0.2], -0.25),
+    ([0.2, 0.05, -0.25, 0.1], -0.25),
+    ([-0.1, 0.28, 0.0, 0.0], 0.28),
+])
+def test_front_end_release_figure_is_worst_phase(releases, expected):
+    starts, widths, measured = measure.read_pattern(PATTERN)
+    waveforms = [front_end_waveform(phase, [1.0] * 12, release_mv=value)
+                 for phase, value in enumerate(releases)]
+    figures = measure.front_end_figures(waveforms, starts, widths, measured)
+    assert figures["vth_release_mv"] == pytest.approx(expected, abs=0.005)
+
+
+@pytest.mark.parametrize("release_mv", [0.45, -0.45])
+def test_front_end_threshold_released_away_fails(tmp_path, monkeypatch, capsys, release_mv):
+    write_front_end(tmp_path, [[0.0] * 12] * 4)
+    waveform = front_end_waveform(2, [0.0] * 12, release_mv=release_mv)
+    write_dat(tmp_path / "front_end_phase2.dat", waveform, measure.FRONT_END_COLUMNS)
+    code, out, err = run_main(monkeypatch, capsys, tmp_path, "front_end", PATTERN)
+    assert code != 0 and out == ""
+    assert "phase 2" in err and "not released where it settles" in err
+
+
+def test_front_end_truncated_before_last_balanced_bit_fails():
+    starts, widths, measured = measure.read_pattern(PATTERN)
+    waveform = front_end_waveform(0, [0.0] * 12, end=10.5 * US, skip={11})
+    with pytest.raises(measure.MeasureError, match="before the bit at 11000.0 ns"):
+        measure.threshold_release(waveform, starts, widths, measured)
 
 
 def test_front_end_missing_pulse_fails(tmp_path, monkeypatch, capsys):
@@ -498,7 +555,8 @@ def test_command_line_prints_figures_and_fails_cleanly(tmp_path):
                             capture_output=True, text=True, check=False)
     assert result.returncode == 0, result.stderr
     assert result.stdout == ("dcd_ns = 7.0000\ndcd_mean_ns = 7.0000\n"
-                             "phase_spread_ns = 0.0000\nworst_phase_deg = 0\n")
+                             "phase_spread_ns = 0.0000\nworst_phase_deg = 0\n"
+                             "vth_release_mv = 0.0000\n")
 
     (tmp_path / "front_end_phase2.dat").unlink()
     result = subprocess.run(command + [str(PATTERN)], cwd=stimulus.PROJECT_ROOT,
