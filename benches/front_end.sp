@@ -141,7 +141,7 @@ set index = 0
 * Each phase is released at its own settled threshold. Bits 7, 8 and 11 follow as many 40% as
 * 60% ones, so a settled VTH is back at its released value where they start, and a miss there
 * decays with the normal-mode time constant to about half at those bits. A phase that misses
-* by more than 0.15 mV runs again from its corrected release, which starts the next phase.
+* by more than 0.25 mV runs again from its corrected release, which starts the next phase.
 set release = $&vth_settled
 foreach angle 0 90 180 270
   alterparam prerun = 0
@@ -162,7 +162,7 @@ foreach angle 0 90 180 270
       let balanced = balanced + start_vth / 3
     end
     let miss = balanced - $release
-    if abs(miss) < 0.15e-3
+    if abs(miss) < 0.25e-3
       break
     end
     let corrected = $release + 2 * miss

@@ -425,4 +425,4 @@ The front-end bench released VTH at its time mean, extrapolated from a settling 
 
 Two other releases were tried and dropped. Releasing each phase where VTH's mean over the measured bits equals the release value converged in two runs, but left VTH 4.6 mV below the zeros' level and climbing, because that mean holds the pattern's own wander (about 0.8 mV at typical) and the coupled ripple. Releasing at the first PWM rising edge at the value read at the zeros' rising edges left the first measured pulse 9 ns narrower than the rest, since the comparator's edge had already kicked VTH when the hold opened.
 
-The settling run now reads VTH at the bit boundaries, where the pattern runs release it, and extrapolates that value. Each phase is then checked at the starts of bits 7, 8 and 11, which follow as many 40% as 60% ones, so a settled VTH is back at its release value there. A phase that misses by more than 0.15 mV runs again from the corrected release (twice the miss, since a miss has decayed to about half at those bits). At typical without mismatch, phases 0 and 1 passed at once, and phases 2 and 3 (0.18 and -0.6 mV off) needed a second run. The measurement prints the worst phase's miss as ``vth_release_mv`` (0.13 mV in that run) and refuses a run beyond 0.3 mV. The run gave a worst pulse of +6.0 ns at 270 deg, a mean error of +1.5 ns and a carrier-phase spread of 1.3 ns, against +10.0, +4.5 and 3.2 ns with the one-stage comparator and the old release (``signoff sim signoff/kilar.toml front_end --corner typical --samples 0``, extracted front end).
+The settling run now reads VTH at the bit boundaries, where the pattern runs release it, and extrapolates that value. Each phase is then checked at the starts of bits 7, 8 and 11, which follow as many 40% as 60% ones, so a settled VTH is back at its release value there. A phase that misses by more than 0.25 mV runs again from the corrected release (twice the miss, since a miss has decayed to about half at those bits). At typical without mismatch and with the first bound of 0.15 mV, phases 0 and 1 passed at once (0.07 and 0.13 mV), and phases 2 and 3 (0.18 and -0.6 mV) needed a second run, which brought them to 0.01 mV and under 0.15 mV. Every extra run costs a sixth of the bench, so the bound is now 0.25 mV, which still leaves the refusal at 0.3 mV as the figure's limit. The measurement prints the worst phase's miss as ``vth_release_mv`` (0.13 mV in that run) and refuses a run beyond 0.3 mV. The run gave a worst pulse of +6.0 ns at 270 deg, a mean error of +1.5 ns and a carrier-phase spread of 1.3 ns, against +10.0, +4.5 and 3.2 ns with the one-stage comparator and the old release (``signoff sim signoff/kilar.toml front_end --corner typical --samples 0``, extracted front end).

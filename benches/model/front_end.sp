@@ -76,16 +76,35 @@ alterparam hold0 = $&hold_end
 rusage totiter
 reset
 tran 0.5n 18.01u 0 0.5n
-meas tran vth_early avg v(xfe.vth) from=9u to=12u
-meas tran vth_middle avg v(xfe.vth) from=12u to=15u
-meas tran vth_settled avg v(xfe.vth) from=15u to=18u
+* Read the threshold at the bit boundaries, where the pattern runs release it
+* The comparator's input pair couples about 6% of the low-pass swing into VTH, so VTH's level
+* depends on the point of the bit: at a boundary it sits about 6 mV above its mean over the
+* bit. Each window averages VTH at its three boundaries.
+let windows = vector(3)
+set index = 0
+foreach start 9 12 15
+  let total = 0
+  foreach bit 0 1 2
+    let boundary = ($start + $bit) * 1e-6
+    meas tran boundary_vth find v(xfe.vth) at=$&boundary
+    let total = total + boundary_vth
+  end
+  let windows[$index] = total / 3
+  let next = $index + 1
+  set index = $&next
+end
+let half = v(vdd)[0] / 2
+set half = $&half
+let vth_early = windows[0]
+let vth_middle = windows[1]
+let vth_settled = windows[2]
 if vth_settled < 0.1
   echo "error: threshold did not settle"
   quit 1
 end
 
 * Extrapolate to the final threshold
-* Aitken's extrapolation of three window averages removes what is left of the offset's
+* Aitken's extrapolation of the three windows removes what is left of the offset's
 * approach. A ratio outside 0 to 0.9 means no steady approach, and the last average is kept.
 let step_early = vth_middle - vth_early
 let step_late = vth_settled - vth_middle
@@ -104,15 +123,17 @@ meas tran mid_end find v(xfe.xlpf.mid) at=18u
 meas tran env_end find v(xfe.env) at=18u
 meas tran hold_end find v(xfe.xdet.hold) at=18u
 set preset = ( vth0 $&vth_settled avg0 $&avg_end lpf0 $&lpf_end mid0 $&mid_end env0 $&env_end hold0 $&hold_end )
-let half = v(vdd)[0] / 2
-set half = $&half
 set slope = 0
 set index = 0
 
 * Run the pattern at each carrier phase
+* Each phase is released at its own settled threshold. Bits 7, 8 and 11 follow as many 40% as
+* 60% ones, so a settled VTH is back at its released value where they start, and a miss there
+* decays with the normal-mode time constant to about half at those bits. A phase that misses
+* by more than 0.25 mV runs again from its corrected release, which starts the next phase.
+set release = $&vth_settled
 foreach angle 0 90 180 270
   alterparam prerun = 0
-  alterparam vth0 = $preset[2]
   alterparam avg0 = $preset[4]
   alterparam lpf0 = $preset[6]
   alterparam mid0 = $preset[8]
@@ -120,9 +141,24 @@ foreach angle 0 90 180 270
   alterparam hold0 = $preset[12]
   let radians = $angle * pi / 180
   alterparam phase = $&radians
-  rusage totiter
-  reset
-  tran 0.5n 12u 0 0.5n
+  repeat 3
+    alterparam vth0 = $release
+    rusage totiter
+    reset
+    tran 0.5n 12u 0 0.5n
+    let balanced = 0
+    foreach start 7u 8u 11u
+      meas tran start_vth find v(xfe.vth) at=$start
+      let balanced = balanced + start_vth / 3
+    end
+    let miss = balanced - $release
+    if abs(miss) < 0.25e-3
+      break
+    end
+    let corrected = $release + 2 * miss
+    set release = $&corrected
+  end
+
   * Slope at the comparator input, first phase only
   if $index eq 0
     let difference = v(xfe.lpf) - v(xfe.vth)
