@@ -426,3 +426,8 @@ The front-end bench released VTH at its time mean, extrapolated from a settling 
 Two other releases were tried and dropped. Releasing each phase where VTH's mean over the measured bits equals the release value converged in two runs, but left VTH 4.6 mV below the zeros' level and climbing, because that mean holds the pattern's own wander (about 0.8 mV at typical) and the coupled ripple. Releasing at the first PWM rising edge at the value read at the zeros' rising edges left the first measured pulse 9 ns narrower than the rest, since the comparator's edge had already kicked VTH when the hold opened.
 
 The settling run now reads VTH at the bit boundaries, where the pattern runs release it, and extrapolates that value. Each phase is then checked at the starts of bits 7, 8 and 11, which follow as many 40% as 60% ones, so a settled VTH is back at its release value there. A phase that misses by more than 0.25 mV runs again from the corrected release (twice the miss, since a miss has decayed to about half at those bits). At typical without mismatch and with the first bound of 0.15 mV, phases 0 and 1 passed at once (0.07 and 0.13 mV), and phases 2 and 3 (0.18 and -0.6 mV) needed a second run, which brought them to 0.01 mV and under 0.15 mV. Every extra run costs a sixth of the bench, so the bound is now 0.25 mV, which still leaves the refusal at 0.3 mV as the figure's limit. The measurement prints the worst phase's miss as ``vth_release_mv`` (0.13 mV in that run) and refuses a run beyond 0.3 mV. The run gave a worst pulse of +6.0 ns at 270 deg, a mean error of +1.5 ns and a carrier-phase spread of 1.3 ns, against +10.0, +4.5 and 3.2 ns with the one-stage comparator and the old release (``signoff sim signoff/kilar.toml front_end --corner typical --samples 0``, extracted front end).
+
+Front end's width error at slow_cold with the preamplifier
+----------------------------------------------------------
+
+With the preamplifier the front end's worst pulse without mismatch is +6.0 ns at typical and +8.7 ns at fast_hot, against +10.0 and +10.6 ns before, but -20.0 ns at slow_cold (mean -13.3 ns) against +11.2 ns (``signoff sim`` of the front-end bench of commit 4679b82 at each corner, extracted front end). The likely cause is the preamplifier's input capacitance on the low-pass output, which depends on the comparator's state at slow_cold. In a deck outside the project with the comparator alone, the capacitance at INN with INN 70 mV above INP (the low-pass above the threshold, its side of the pair winning) is 2.1 pF at typical, 1.4 pF at fast_hot and 4.7 pF at slow_cold, against about 1.4 pF at balance. At slow_cold the 96 kOhm loads take the winning side's drain down to its source once the pair is fully steered, so that side runs in triode and its gate capacitance rises. C2 of the biquad then changes with every PWM edge. Keeping the winning side out of triode at slow_cold needs less than 0.3 V of drop at balance, while the hysteresis stage needs more than about 0.28 V there and more at fast_hot, where rhigh is 0.7 of its slow_cold value. No fix was tried in this change. The row stays pending with the new figures.

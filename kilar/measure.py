@@ -415,8 +415,11 @@ def worst_phase(errors_by_phase, tie=WIDTH_TIE_NS * 1e-9):
     raise MeasureError("no phase holds the worst error")
 
 
-def front_end_figures(waveforms, starts, widths, measured):
-    """Return dcd_ns, dcd_mean_ns, phase_spread_ns, worst_phase_deg and vth_release_mv."""
+def front_end_figures(waveforms, starts, widths, measured, refuse_release=True):
+    """Return dcd_ns, dcd_mean_ns, phase_spread_ns, worst_phase_deg and vth_release_mv.
+
+    refuse_release=False leaves out the release check, for a threshold that is
+    not held and released by the bench."""
     errors_by_phase, releases = [], []
     for phase, waveform in enumerate(waveforms):
         drift = threshold_drift(waveform, starts, measured)
@@ -427,7 +430,7 @@ def front_end_figures(waveforms, starts, widths, measured):
 
         # Refuse a threshold released away from where it settles
         release = threshold_release(waveform, starts, widths, measured)
-        if abs(release) * 1e3 > VTH_RELEASE_MV:
+        if refuse_release and abs(release) * 1e3 > VTH_RELEASE_MV:
             raise MeasureError(f"phase {phase}: vth at the balanced bits' starts is "
                                f"{release * 1e3:.2f} mV from its value at release, more than "
                                f"{VTH_RELEASE_MV} mV; the threshold was not released where it settles")

@@ -80,6 +80,8 @@ def figures(path, parameters):
     times, _, vth, rises, falls = simulate(starts, widths, parameters)
     waveforms = [waveform(times, vth[:, column], rises[column], falls[column], parameters["supply_v"])
                  for column in range(len(rises))]
-    result = measure.front_end_figures(waveforms, starts, widths, measured)
+    # The model's threshold starts from its own settled mean, with no comparator coupling,
+    # so the bench's release check does not apply to it
+    result = measure.front_end_figures(waveforms, starts, widths, measured, refuse_release=False)
     errors = [measure.pulse_errors(shape, starts, widths, measured) for shape in waveforms]
     return result, errors

@@ -452,6 +452,15 @@ def test_front_end_threshold_released_away_fails(tmp_path, monkeypatch, capsys, 
     assert "phase 2" in err and "not released where it settles" in err
 
 
+def test_front_end_release_check_can_be_left_out():
+    starts, widths, measured = measure.read_pattern(PATTERN)
+    waveforms = [front_end_waveform(phase, [1.0] * 12, release_mv=0.45) for phase in range(4)]
+    with pytest.raises(measure.MeasureError, match="not released where it settles"):
+        measure.front_end_figures(waveforms, starts, widths, measured)
+    figures = measure.front_end_figures(waveforms, starts, widths, measured, refuse_release=False)
+    assert figures["vth_release_mv"] == pytest.approx(0.45, abs=0.005)
+
+
 def test_front_end_truncated_before_last_balanced_bit_fails():
     starts, widths, measured = measure.read_pattern(PATTERN)
     waveform = front_end_waveform(0, [0.0] * 12, end=10.5 * US, skip={11})

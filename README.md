@@ -100,25 +100,25 @@ The budget does not close. The distortion term is 11.4 ns over its own 18 ns, an
 
 ### Layout
 
-The four front-end blocks are drawn by `layout/front_end.py` with the kit's PCells, each as one leaf cell with its own capacitors and resistors (`make layout` writes `build/gds/*.gds`, which are not committed). `signoff/front_end.toml`, a configuration of kind analog, runs DRC, LVS and capacitance-only extraction on them and one row on each drawn block alone. The figures below come from `signoff run signoff/front_end.toml` on commit 62e68e2.
+The four front-end blocks are drawn by `layout/front_end.py` with the kit's PCells, each as one leaf cell with its own capacitors and resistors (`make layout` writes `build/gds/*.gds`, which are not committed). `signoff/front_end.toml`, a configuration of kind analog, runs DRC, LVS and capacitance-only extraction on them and one row on each drawn block alone. The figures below come from `signoff run signoff/front_end.toml` on commit 62e68e2, and the comparator's row from `signoff run signoff/front_end.toml --only drc,lvs` and its extraction in `signoff sim` of commit 4e0b405.
 
 | cell | drawn as | size | area | extracted wiring | DRC, LVS |
 |---|---|---|---|---|---|
 | `envelope_detector` | follower in its own n-well, coupling, hold and output capacitors in a row, both rhigh folded in three strips | 82.5 by 56.9 um | 4,697 um2 | 66 fF | 0 errors, match |
 | `lowpass` | each OTA in an NMOS row (dummy, tail, A, B, B, A, tail, dummy) and a PMOS mirror row (dummy, A, B, B, A, dummy), three 48 by 48 um cap_cmim units, C1 two units of C2 | 150.1 by 72.6 um | 10,902 um2 | 112 fF | 0 errors, match |
 | `averager` | PMOS pair as four 10 um units a side (ABBA ABBA with dummies), tail mirror of twelve 1 um units, 10 pF as four cap_cmim units, the pre-average rhigh in four legs, its OTA flattened inside | 107.3 by 142.2 um | 15,257 um2 | 355 fF | 0 errors, match |
-| `comparator` | NMOS pair as four 5 um units a side (ABBA ABBA with dummies), the four PMOS loads as two units each around one centroid | 65.7 by 22.0 um | 1,447 um2 | 94 fF | 0 errors, match |
+| `comparator` | preamplifier pair as two 72 um units a side (ABBA with dummies) under the hysteresis stage, its two 70 kOhm rhigh loads folded in five 5 um strips beside it; the hysteresis stage's NMOS pair as four 5 um units a side (ABBA ABBA with dummies), its four PMOS loads as two units each around one centroid | 134.7 by 101.8 um | 13,720 um2 | 604 fF | 0 errors, match |
 
-The four cells take 32,303 um2. Each schematic shows the units that are drawn, since the kit's models give narrow units less current than one wide device.
+The four cells take 44,576 um2, of which the comparator's preamplifier and its loads take about 12,000 um2. Each schematic shows the units that are drawn, since the kit's models give narrow units less current than one wide device.
 
 | row on the drawn block | limit | typical | slow_cold | fast_hot | schematic, typical | state |
 |---|---|---|---|---|---|---|
 | detector_hold_min, detector_hold_max: hold node over full and keyed-down carrier | 0.30 to 0.80 V | 0.321 to 0.823 V | 0.420 to 0.888 V | 0.215 to 0.747 V | 0.316 to 0.823 V | pending |
 | filter_rejection at 10 MHz | at least 20 dB | 31.3 dB | 32.3 dB | 30.0 dB | 30.9 dB | met |
 | averager_phase_margin, worse of both modes | at least 60 deg | 84.0 deg | 85.0 deg | 83.0 deg | 84.7 deg | met |
-| comparator_hysteresis | 3 to 15 mV | 7.41 mV | 6.56 mV | 8.13 mV | 6.56 mV | met |
+| comparator_hysteresis | 3 to 15 mV | 8.18 mV | 6.96 mV | 8.90 mV | 7.85 mV | met |
 
-From schematic to extracted, the comparator's wiring on its first-stage nodes slows it from 46 and 48 ns to 55 and 58 ns (rising and falling output, typical) and adds about 0.85 mV of apparent hysteresis, since the slow sweep still reads 0.1 mV for each ns of delay. Splitting the averager's pair into units shortened its normal-mode time constant from 8.0 to 7.7 us at typical on the schematic. The detector's hold node misses its 0.30 to 0.80 V budget on the schematic as well: the 3 uA pull-up into 0.75 pF adds a 0.24 to 0.27 V sawtooth each carrier period, and at fast_hot the follower pulls the node to 0.21 V on the negative peak.
+From schematic to extracted, the comparator's wiring (604 fF, most of it on the preamplifier's long output and load columns) slows it from 67.0 and 68.3 ns to 76.6 and 77.2 ns (rising and falling output, typical) and adds about 0.3 mV of apparent hysteresis, since the slow sweep reads 0.1 mV for each ns of delay (``signoff sim`` of the comparator bench with and without ``--schematic``, commit 4e0b405). Splitting the averager's pair into units shortened its normal-mode time constant from 8.0 to 7.7 us at typical on the schematic. The detector's hold node misses its 0.30 to 0.80 V budget on the schematic as well: the 3 uA pull-up into 0.75 pF adds a 0.24 to 0.27 V sawtooth each carrier period, and at fast_hot the follower pulls the node to 0.21 V on the negative peak.
 
 ![Layout of the four front-end cells](doc/front_end_layout.png)
 
