@@ -430,4 +430,4 @@ The settling run now reads VTH at the bit boundaries, where the pattern runs rel
 Front end's width error at slow_cold with the preamplifier
 ----------------------------------------------------------
 
-With the preamplifier the front end's worst pulse without mismatch is +6.0 ns at typical and +8.7 ns at fast_hot, against +10.0 and +10.6 ns before, but -20.0 ns at slow_cold (mean -13.3 ns) against +11.2 ns (``signoff sim`` of the front-end bench of commit 4679b82 at each corner, extracted front end). The likely cause is the preamplifier's input capacitance on the low-pass output, which depends on the comparator's state at slow_cold. In a deck outside the project with the comparator alone, the capacitance at INN with INN 70 mV above INP (the low-pass above the threshold, its side of the pair winning) is 2.1 pF at typical, 1.4 pF at fast_hot and 4.7 pF at slow_cold, against about 1.4 pF at balance. At slow_cold the 96 kOhm loads take the winning side's drain down to its source once the pair is fully steered, so that side runs in triode and its gate capacitance rises. C2 of the biquad then changes with every PWM edge. Keeping the winning side out of triode at slow_cold needs less than 0.3 V of drop at balance, while the hysteresis stage needs more than about 0.28 V there and more at fast_hot, where rhigh is 0.7 of its slow_cold value. No fix was tried in this change. The row stays pending with the new figures.
+With the preamplifier the front end's worst pulse without mismatch is +6.0 ns at typical and +8.7 ns at fast_hot, against +10.0 and +10.6 ns before, but -20.0 ns at slow_cold (mean -13.3 ns) against +11.2 ns (``signoff sim`` of the front-end bench of commit 4679b82 at each corner, extracted front end). The likely cause is the preamplifier's input capacitance on the low-pass output, which depends on the comparator's state at slow_cold. In a deck outside the project with the comparator alone, the capacitance at INN with INN 70 mV above INP (the low-pass above the threshold, its side of the pair winning) is 2.1 pF at typical, 1.4 pF at fast_hot and 4.7 pF at slow_cold, against about 1.4 pF at balance. At slow_cold the loads (about 100 kOhm) take the winning side's drain down to its source once the pair is fully steered, so that side runs in triode and its gate capacitance rises. C2 of the biquad then changes with every PWM edge. Keeping the winning side out of triode at slow_cold needs less than 0.3 V of drop at balance, while the hysteresis stage needs more than about 0.28 V there and more at fast_hot, where rhigh is 0.7 of its slow_cold value. No fix was tried in this change. The row stays pending with the new figures.
