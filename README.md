@@ -295,3 +295,5 @@ The receiver benches carry step guards (R17): a Verilog-A device of no current t
 The swallower does not gate REF. It drives the data input of the phase detector's reference flip-flop, which therefore clocks in a zero on the first REF edge after DLL_EN. REF and FB clock identical flip-flops directly, so no gate delay in the feedback path needs matching, and the receiver came to 649 transistors.
 
 The V-to-I of the line reaches its current cap only near VDD, and the pump current is 4 uA. With a steep V-to-I, VCTRL first had to fall through about 0.75 V in which the delay did not change, which cost 11 bits of lock time.
+
+The comparator has a preamplifier ahead of its hysteresis stage, which the plan named as one of two ways to its offset budget. It draws 16.2 uA at typical against the plan's 10 uA for the comparator (comparator bench, extracted), because its 10 uA tail keeps the preamplifier's output pole near 30 ns; the receiver's supply current stays far below the 200 uA limit. Its input pair adds about 1.4 pF to the low-pass output, so C2 is drawn as one 38 um cap_cmim unit in place of one 48 um unit, and C1 is no longer two units of C2.
