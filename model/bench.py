@@ -59,7 +59,7 @@ def characterise_blocks(folder, corner):
     # Extracted front end on the pattern, for its threshold level, slope and jitter
     title = f"KILAR model bench: extracted front end at {corner}"
     front, iterations["front_end"] = decks.run("front_end", title, FRONT_END_INCLUDES, folder=folder)
-    level = front["vth_settled_v"]
+    level = front["vth_mean_v"]
     figures = front_end_dcd(folder)
     extra["front_end_dcd_ns"] = figures["dcd_ns"]
     extra["front_end_slope_mv_per_ns"] = front["slope_mv_per_ns"]

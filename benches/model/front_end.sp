@@ -116,6 +116,10 @@ if ratio > 0 & ratio < 0.9
   let vth_settled = vth_settled + step_late * ratio / (1 - ratio)
 end
 echo "vth_settled_v = $&vth_settled"
+
+* Keep the threshold's mean over the last window for the block decks' operating level
+meas tran vth_mean avg v(xfe.vth) from=15u to=18u
+echo "vth_mean_v = $&vth_mean"
 meas tran vth_end find v(xfe.vth) at=18u
 meas tran avg_end find v(xfe.xavg.avg) at=18u
 meas tran lpf_end find v(xfe.lpf) at=18u
