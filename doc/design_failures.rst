@@ -431,3 +431,8 @@ Front end's width error at slow_cold with the preamplifier
 ----------------------------------------------------------
 
 With the preamplifier the front end's worst pulse without mismatch is +6.0 ns at typical and +8.7 ns at fast_hot, against +10.0 and +10.6 ns before, but -20.0 ns at slow_cold (mean -13.3 ns) against +11.2 ns (``signoff sim`` of the front-end bench of commit 4679b82 at each corner, extracted front end). The likely cause is the preamplifier's input capacitance on the low-pass output, which depends on the comparator's state at slow_cold. In a deck outside the project with the comparator alone, the capacitance at INN with INN 70 mV above INP (the low-pass above the threshold, its side of the pair winning) is 2.1 pF at typical, 1.4 pF at fast_hot and 4.7 pF at slow_cold, against about 1.4 pF at balance. At slow_cold the loads (about 100 kOhm) take the winning side's drain down to its source once the pair is fully steered, so that side runs in triode and its gate capacitance rises. C2 of the biquad then changes with every PWM edge. Keeping the winning side out of triode at slow_cold needs less than 0.3 V of drop at balance, while the hysteresis stage needs more than about 0.28 V there and more at fast_hot, where rhigh is 0.7 of its slow_cold value. No fix was tried in this change. The row stays pending with the new figures.
+
+Model's agreement lost with the preamplifier
+--------------------------------------------
+
+With the preamplifier the model bench at typical gives a model width error of 8.50 ns against 5.98 ns for the extracted front end, 2.53 ns apart against the specification's 2 ns, where it gave -0.04 ns before (``signoff sim signoff/kilar.toml model --corner typical``, twice, with the block decks at the bench's release level and at the threshold's mean). The front end's carrier-phase spread fell from 3.2 to 1.3 ns with the preamplifier, while the model's stays at 4.2 ns. The likely cause is the preamplifier's output pole, about 30 ns at typical (its output crossed 34 ns after the input balance on the comparator bench's fast ramp, schematic), which filters the 10 MHz ripple before the hysteresis stage trips. The model's comparator has trip points and slope-dependent delays but no input pole, so it keeps the full ripple. The model also has no coupling of the low-pass swing into VTH and no state-dependent input capacitance. A pole fitted from the comparator deck, with the fitted delays reduced by it, is the fix to try first. It was not tried in this change, and model_agreement is pending.
