@@ -126,18 +126,18 @@ The plot is generated: `python3 layout/plot_layout.py` writes it from the GDS of
 
 ### Supply crossings
 
-`make crossings` runs the delay line, buffer, low-pass, averager and comparator benches and one front-end sample at the crossings of the specification's ranges, from `crossings/kilar.toml`, which CI does not run. The figures below come from `make -k -j3 crossings` of commit 5c8e74c, with the envelope detector, low-pass, averager and comparator extracted from their drawn layout and the rest on schematics:
+`make crossings` runs the delay line, buffer, low-pass, averager and comparator benches and one front-end sample at the crossings of the specification's ranges, from `crossings/kilar.toml`, which CI does not run, with no mismatch samples. After the comparator's preamplifier was added, the low-pass, averager and comparator benches were run again (`make -k -j3 crossings CROSSING_BENCHES="comparator lowpass averager"` of commit 4679b82, extracted); the delay line, buffer and front-end columns come from `make -k -j3 crossings` of commit 5c8e74c, with the one-stage comparator. The front end was not run again at the crossings.
 
-| corner | process, temperature, supply, passives | minimum delay (ns) | maximum delay (ns) | filter rejection | averager tau | hysteresis | width error, worst phase | phase spread |
-|---|---|---|---|---|---|---|---|---|
-| slow_cold_high | ss, 0 C, 1.32 V, wcs | 700 | 1611 | 31.9 dB | 9.2 us | 8.3 mV | +11.4 ns | 5.2 ns |
-| slow_cold_high_crossed | ss, 0 C, 1.32 V, bcs | 581 | 1371 | 28.3 dB | 7.5 us | 8.3 mV | +9.0 ns | 6.0 ns |
-| fast_hot_low | ff, 70 C, 1.08 V, bcs | 549 | 1250 | 30.3 dB | 6.8 us | 6.3 mV | +11.6 ns | 3.6 ns |
-| fast_hot_low_crossed | ff, 70 C, 1.08 V, wcs | 656 | 1465 | 34.0 dB | 8.3 us | 6.3 mV | +15.4 ns | 5.1 ns |
-| slow_cold_crossed | ss, 0 C, 1.08 V, bcs | 553 | 1281 | 28.6 dB | 8.0 us | 6.6 mV | -7.8 ns | 5.3 ns |
-| fast_hot_crossed | ff, 70 C, 1.32 V, wcs | 720 | 1621 | 33.8 dB | 7.9 us | 8.1 mV | +14.9 ns | 4.9 ns |
+| corner | process, temperature, supply, passives | minimum delay (ns) | maximum delay (ns) | filter rejection | averager tau | hysteresis | comparator delay difference | width error, worst phase (5c8e74c) | phase spread (5c8e74c) |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_cold_high | ss, 0 C, 1.32 V, wcs | 700 | 1611 | 31.3 dB | 9.2 us | 6.7 mV | -0.73 ns | +11.4 ns | 5.2 ns |
+| slow_cold_high_crossed | ss, 0 C, 1.32 V, bcs | 581 | 1371 | 28.4 dB | 7.5 us | 7.6 mV | -0.37 ns | +9.0 ns | 6.0 ns |
+| fast_hot_low | ff, 70 C, 1.08 V, bcs | 549 | 1250 | 30.5 dB | 6.8 us | 8.0 mV | -2.10 ns | +11.6 ns | 3.6 ns |
+| fast_hot_low_crossed | ff, 70 C, 1.08 V, wcs | 656 | 1465 | 33.7 dB | 8.3 us | 8.7 mV | -4.07 ns | +15.4 ns | 5.1 ns |
+| slow_cold_crossed | ss, 0 C, 1.08 V, bcs | 553 | 1281 | 28.7 dB | 8.0 us | 7.6 mV | +0.19 ns | -7.8 ns | 5.3 ns |
+| fast_hot_crossed | ff, 70 C, 1.32 V, wcs | 720 | 1621 | 33.3 dB | 7.9 us | 8.3 mV | -1.71 ns | +14.9 ns | 4.9 ns |
 
-The delays at each crossing's other supply end lie between the same bounds (549 to 733 ns and 1,250 to 1,621 ns over all twelve), so the window (minimum below 1,000 ns, maximum between 1,000 and 2,000 ns, and the floor's own window of 1,200 to 1,800 ns) holds everywhere. The buffer's phase margin is 87.6 to 92.0 deg, the low-pass's 68.2 to 69.3 deg and the averager's 83.2 to 84.7 deg, the averager's offset stays within 0.053 mV at both supply ends, and the comparator's offset within 0.044 mV. Two front-end rows miss at the crossings. The width error misses as at the locked corners (pending). The carrier-phase spread is 6.03 ns at slow_cold_high_crossed against its 6 ns, met at the other crossings and at the locked corners (pending row `crossing_phase_spread`). The averager bench first found no operating point at slow_cold_high_crossed and 1.08 V, which was the bench's (design-failure notes).
+The delays at each crossing's other supply end lie between the same bounds (549 to 733 ns and 1,250 to 1,621 ns over all twelve), so the window (minimum below 1,000 ns, maximum between 1,000 and 2,000 ns, and the floor's own window of 1,200 to 1,800 ns) holds everywhere. The buffer's phase margin is 87.6 to 92.0 deg, the low-pass's 65.9 to 67.9 deg and the averager's 83.2 to 84.7 deg, the averager's offset stays within 0.053 mV at both supply ends, and the comparator's offset within 0.12 mV. The comparator's rise-fall delay difference is -4.07 ns at fast_hot_low_crossed against its project row's 3 ns (pending row `crossing_comparator_delay_difference`). Two front-end rows missed at the crossings with the one-stage comparator. The width error missed as at the locked corners (pending). The carrier-phase spread was 6.03 ns at slow_cold_high_crossed against its 6 ns (pending row `crossing_phase_spread`). The averager bench first found no operating point at slow_cold_high_crossed and 1.08 V, which was the bench's (design-failure notes).
 
 The whole receiver, with the front end simulated from its drawn layout, starts up and decodes at the two supply crossings (`signoff sim crossings/kilar.toml receiver` of commit 475c5b4 with the drawn cells, outside CI):
 
