@@ -124,7 +124,7 @@ at the same corner, against the extracted front end.
 
 .. rows begin, written by python3 -m kilar.datasheet
 
-The figures come from the clean-clone CI run of commit f55896f.
+The figures come from the clean-clone CI run of commit c7560f8.
 
 .. list-table::
    :header-rows: 1
@@ -172,25 +172,25 @@ The figures come from the clean-clone CI run of commit f55896f.
    * - lock_time: lock from the start of the supply ramp
      - at most 40 bit periods
      - 23
-     - 27
+     - 29
      - 20
-     - 13
+     - 11
      - schematic, front end extracted
      - met
    * - no_harmonic_lock: delay line delay after lock
      - 0.9 to 1.1 bit periods
-     - 0.9996
-     - 0.9996
-     - 0.9989
-     - 0.0989
+     - 0.9995
+     - 0.9994
+     - 0.999
+     - 0.099
      - schematic, front end extracted
      - met
    * - phase_error: DLL static phase error after lock
      - -5 to 5 ns
-     - -0.4246
-     - -0.406
-     - -1.06
-     - 3.94
+     - -0.4767
+     - -0.622
+     - -0.9947
+     - 4.005
      - schematic, front end extracted
      - met
    * - min_delay: line delay with the loop capacitor full
@@ -211,26 +211,26 @@ The figures come from the clean-clone CI run of commit f55896f.
      - met
    * - duty_cycle_distortion: sliced PWM width error, mean and 3 sigma of the mismatch run, untrimmed
      - -18 to 18 ns
-     - -15.9 to 29.4
+     - -21.9 to 20.8
      - 
      - 
-     - -11.4
+     - -3.86
      - extracted
      - pending
    * - filter_rejection: low-pass rejection at 10 MHz
      - at least 20 dB
-     - 31.3
-     - 32.3
-     - 30.0
-     - 10.0
+     - 31.1
+     - 31.8
+     - 30.2
+     - 10.2
      - extracted
      - met
    * - supply_current: average supply current after lock, bias reference included
      - at most 200 uA
-     - 78.5
+     - 88.8
      - 
      - 
-     - 122
+     - 111
      - schematic, front end extracted
      - met
    * - buffer_phase_margin: charge-pump unity-gain buffer
@@ -243,10 +243,10 @@ The figures come from the clean-clone CI run of commit f55896f.
      - met
    * - lowpass_phase_margin: worst OTA loop of the low-pass
      - at least 60 deg
-     - 68.7
-     - 68.7
-     - 68.8
-     - 8.698
+     - 67.0
+     - 67.3
+     - 66.6
+     - 6.595
      - extracted
      - met
    * - averager_phase_margin: averager OTA loop
@@ -259,12 +259,12 @@ The figures come from the clean-clone CI run of commit f55896f.
      - met
    * - model_agreement: model duty-cycle distortion minus the extracted front end's
      - -2 to 2 ns
-     - -0.0389
+     - 2.534
      - 
      - 
-     - 1.961
+     - -0.5343
      - model, front end extracted
-     - met
+     - pending
    * - model_errors_15pct: model bit errors in 10^6 bits at a 15% modulation index
      - at most 10
      - 0
@@ -371,18 +371,34 @@ The figures come from the clean-clone CI run of commit f55896f.
      - met
    * - comparator_hysteresis: comparator hysteresis, from a slow sweep of its input
      - 3 to 15 mV
-     - 7.412
-     - 6.556
-     - 8.126
-     - 3.556
+     - 8.175
+     - 6.962
+     - 8.903
+     - 3.962
      - extracted
      - met
    * - comparator_offset: comparator systematic offset, the centre of its trip points less the other input
      - -2 to 2 mV
-     - 0.00445
-     - -0.01865
-     - 0.02025
-     - 1.98
+     - -0.0332
+     - -0.0322
+     - -0.0937
+     - 1.906
+     - extracted
+     - met
+   * - comparator_offset_sigma: comparator offset over 30 mismatch samples, sigma
+     - at most 0.3 mV
+     - 0.2479
+     - 
+     - 
+     - 0.05214
+     - extracted
+     - met
+   * - comparator_delay_difference: comparator rising less falling output delay at the front end's crossing slope
+     - -3 to 3 ns
+     - -0.62
+     - -1.36
+     - -2.25
+     - 0.75
      - extracted
      - met
    * - averager_offset: normal-mode follower offset, threshold less its DC input, at both supply ends
@@ -391,6 +407,14 @@ The figures come from the clean-clone CI run of commit f55896f.
      - 0.05022 to 0.05271
      - -0.0355 to -0.007152
      - 0.9473
+     - extracted
+     - met
+   * - averager_offset_sigma: normal-mode follower offset over 30 mismatch samples, sigma
+     - at most 0.4 mV
+     - 0.3602
+     - 
+     - 
+     - 0.03982
      - extracted
      - met
    * - averager_tau: normal-mode time constant of the threshold
@@ -403,34 +427,34 @@ The figures come from the clean-clone CI run of commit f55896f.
      - met
    * - width_error_nominal: sliced PWM width error at the worst of four carrier phases, no mismatch
      - -5 to 5 ns
-     - 10.0
-     - 11.2
-     - 10.6
-     - -6.246
+     - 5.981
+     - -20.0
+     - 8.683
+     - -15.0
      - extracted
      - pending
    * - carrier_phase_spread: spread of the mean width error over four carrier phases, no mismatch
      - at most 6 ns
-     - 3.223
-     - 5.525
-     - 4.123
-     - 0.475
+     - 1.535
+     - 3.094
+     - 2.297
+     - 2.906
      - extracted
      - met
    * - flip_flop_clock_to_q: clock to Q of the plain flip-flop, worst edge
      - at most 1 ns
      - 0.1782 to 0.2747
-     - 0.2165 to 0.3472
-     - 0.1467 to 0.2103
-     - 0.6528
+     - 0.2171 to 0.352
+     - 0.1466 to 0.2103
+     - 0.648
      - schematic
      - met
    * - flip_flop_reset_clock_to_q: clock to Q of the flip-flop with reset, worst edge
      - at most 1 ns
      - 0.1789 to 0.2758
-     - 0.2174 to 0.3488
-     - 0.1472 to 0.211
-     - 0.6512
+     - 0.2179 to 0.3535
+     - 0.1471 to 0.211
+     - 0.6465
      - schematic
      - met
    * - flip_flop_setup: setup of the plain flip-flop, worst data polarity
@@ -452,9 +476,9 @@ The figures come from the clean-clone CI run of commit f55896f.
    * - flip_flop_reset_to_q: reset to Q, which sets the phase detector's reset pulse
      - at most 0.5 ns
      - 0.2052 to 0.3132
-     - 0.2501 to 0.4147
+     - 0.249 to 0.4156
      - 0.1659 to 0.2359
-     - 0.08535
+     - 0.08439
      - schematic
      - met
    * - flip_flop_droop: Q's distance from its rail after 20 us with the clock stopped
@@ -475,18 +499,18 @@ The figures come from the clean-clone CI run of commit f55896f.
      - met
    * - filter_rejection (drawn cell alone): low-pass rejection at 10 MHz, extracted
      - at least 20 dB
-     - 31.3
-     - 32.3
-     - 30.0
-     - 10.0
+     - 31.1
+     - 31.8
+     - 30.2
+     - 10.2
      - extracted
      - met
    * - comparator_hysteresis (drawn cell alone): comparator hysteresis, from a slow sweep of its input, extracted
      - 3 to 15 mV
-     - 7.412
-     - 6.556
-     - 8.126
-     - 3.556
+     - 8.175
+     - 6.962
+     - 8.903
+     - 3.962
      - extracted
      - met
    * - detector_hold_min (drawn cell alone): lowest hold level over full and keyed-down carrier, extracted
@@ -494,7 +518,7 @@ The figures come from the clean-clone CI run of commit f55896f.
      - 0.3211
      - 0.4203
      - 0.2149
-     - -0.08512
+     - -0.08511
      - extracted
      - pending
    * - detector_hold_max (drawn cell alone): highest hold level over full and keyed-down carrier, extracted
@@ -536,17 +560,17 @@ layout by ``layout/plot_layout.py``.
 .. figure:: lowpass_response.png
 
    Low-pass response from the envelope to the filter output, extracted, at the three corners
-   (low-pass bench, CI run of commit f55896f).
+   (low-pass bench, CI run of commit c7560f8).
 
 .. figure:: lock_transient.png
 
    Lock from power-up at the three corners: VCTRL, and the line's delay at each PWM rising
-   edge, in bit periods (receiver bench, front end extracted, CI run of commit f55896f).
+   edge, in bit periods (receiver bench, front end extracted, CI run of commit c7560f8).
 
 .. figure:: dcd_histogram.png
 
    Worst pulse-width error of each of the 30 mismatch samples at typical (front-end bench,
-   extracted, untrimmed, CI run of commit f55896f).
+   extracted, untrimmed, CI run of commit c7560f8).
 
 .. figure:: model_edge_margin.png
 

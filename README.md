@@ -31,38 +31,41 @@ IBIAS -> bias -> every block;  RSTN -> sequencer -> ACQ, DLL_EN
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit f55896f, with the envelope detector, low-pass, averager and comparator simulated from their drawn layout (schematic netlists with estimated wire loads for the rest). It ended with exit 0 and SIGNOFF OPEN for both configurations: 38 of 40 spec items of `signoff/kilar.toml` passed, and the two failures (duty_cycle_distortion and width_error_nominal) are on the pending list. Every receiver figure equals that of the CI runs of commits 1b40d9e and 3e8d505. signoff's table labels a row run on the drawn front end as met on the schematic, since the bench's other cells are schematics.
+The figures below come from the clean-clone CI run of commit c7560f8, with the envelope detector, low-pass, averager and comparator simulated from their drawn layout (schematic netlists with estimated wire loads for the rest). It ended with exit 0 and SIGNOFF OPEN for both configurations: 40 of 43 spec items of `signoff/kilar.toml` passed, and the three failures (duty_cycle_distortion, width_error_nominal and model_agreement) are on the pending list. signoff's table labels a row run on the drawn front end as met on the schematic, since the bench's other cells are schematics.
 
 | row | limit | typical | slow_cold | fast_hot | state |
 |---|---|---|---|---|---|
 | decode_typical, decode: bit errors in 60 bits after lock | 0 | 0 | 0 | 0 | met |
 | bits_checked | at least 60 | 60 | 60 | 60 | met |
-| lock_time: lock from power-up | at most 40 bits | bit 23 | bit 27 | bit 20 | met |
-| no_harmonic_lock: line delay at lock | 0.9 to 1.1 periods | 0.9996 | 0.9996 | 0.9989 | met |
-| phase_error at lock | within 5 ns | -0.42 ns | -0.41 ns | -1.06 ns | met |
-| supply_current | at most 200 uA | 78.5 uA | | | met |
+| lock_time: lock from power-up | at most 40 bits | bit 23 | bit 29 | bit 20 | met |
+| no_harmonic_lock: line delay at lock | 0.9 to 1.1 periods | 0.9995 | 0.9994 | 0.9990 | met |
+| phase_error at lock | within 5 ns | -0.48 ns | -0.62 ns | -0.99 ns | met |
+| supply_current | at most 200 uA | 88.8 uA | | | met |
 | decode_fast_rate (stretch): bit errors in 40 bits at 1.25 Mb/s | 0 | 0 | | | stretch, met |
 | min_delay: line delay, loop capacitor full | at most 1000 ns | 631 ns | 733 ns | 608 ns | met |
-| max_delay: line delay, loop capacitor empty | at most 2000 ns | 1459 ns | 1508 ns | 1386 ns | met |
+| max_delay: line delay, loop capacitor empty | at most 2000 ns | 1458 ns | 1508 ns | 1386 ns | met |
 | min_delay_supply, max_delay_supply (project rows): the same at 1.08 and 1.32 V | at most 1000 ns; 1000 to 2000 ns | | 733 and 1611 ns at worst | 549 and 1250 ns at worst | met |
 | max_delay_window (project row): the floor within its design window (R6) at 1.08 and 1.32 V | 1200 to 1800 ns | 1393 to 1524 ns | 1508 to 1611 ns | 1250 to 1386 ns | met |
-| duty_cycle_distortion: mean and 3 sigma of 30 mismatch samples | within 18 ns | 6.7 ns mean, 7.5 ns sigma (-15.9 to 29.4 ns) | | | pending |
-| width_error_nominal (project row): worst pulse, no mismatch, worst of four carrier phases | within 5 ns | +10.0 ns (270 deg) | +11.2 ns (270 deg) | +10.6 ns (270 deg) | pending |
-| carrier_phase_spread (project row): spread of the mean error over four phases | at most 6 ns | 3.2 ns | 5.5 ns | 4.1 ns | met |
-| filter_rejection at 10 MHz, extracted | at least 20 dB | 31.3 dB | 32.3 dB | 30.0 dB | met |
-| lowpass_phase_margin, extracted | at least 60 deg | 68.7 deg | 68.7 deg | 68.8 deg | met |
+| duty_cycle_distortion: mean and 3 sigma of 30 mismatch samples | within 18 ns | -0.54 ns mean, 7.11 ns sigma (-21.9 to +20.8 ns) | | | pending |
+| width_error_nominal (project row): worst pulse, no mismatch, worst of four carrier phases | within 5 ns | +6.0 ns (270 deg) | -20.0 ns (90 deg) | +8.7 ns (180 deg) | pending |
+| carrier_phase_spread (project row): spread of the mean error over four phases | at most 6 ns | 1.5 ns | 3.1 ns | 2.3 ns | met |
+| filter_rejection at 10 MHz, extracted, comparator as load | at least 20 dB | 31.1 dB | 31.8 dB | 30.2 dB | met |
+| lowpass_phase_margin, extracted, comparator as load | at least 60 deg | 67.0 deg | 67.3 deg | 66.6 deg | met |
 | averager_phase_margin, extracted | at least 60 deg | 84.0 deg | 85.0 deg | 83.0 deg | met |
 | averager_offset (project row), at 1.08 and 1.32 V, extracted | within 1 mV | 0.009 to 0.018 mV | 0.050 to 0.053 mV | -0.035 to -0.007 mV | met |
+| averager_offset_sigma (project row): 30 mismatch samples, extracted | at most 0.4 mV | 0.360 mV | | | met |
 | averager_tau (project row): normal-mode time constant, extracted | 5 to 12 us | 7.8 us | 9.9 us | 6.4 us | met |
 | buffer_phase_margin | at least 60 deg | 90.8 deg | 88.0 deg | 91.7 deg | met |
-| comparator_hysteresis, comparator_offset (project rows), extracted | 3 to 15 mV; within 2 mV | 7.4 mV; 0.004 mV | 6.6 mV; -0.019 mV | 8.1 mV; 0.020 mV | met |
-| flip-flop rows (project rows), at 1.08 and 1.32 V: clock-to-Q, setup, reset-to-Q, droop | at most 1, 1, 0.5 ns and 10 mV | | 0.35, 0.22 and 0.41 ns at worst (1.08 V) | 0.0034 mV at worst | met |
-| model_agreement: model width error less the extracted front end's | within 2 ns, typical only | -0.04 ns | -3.84 ns (not judged) | +0.53 ns (not judged) | met |
+| comparator_hysteresis, comparator_offset (project rows), extracted | 3 to 15 mV; within 2 mV | 8.2 mV; -0.033 mV | 7.0 mV; -0.032 mV | 8.9 mV; -0.094 mV | met |
+| comparator_offset_sigma (project row): 30 mismatch samples, extracted | at most 0.3 mV | 0.248 mV | | | met |
+| comparator_delay_difference (project row): rising less falling delay, extracted | within 3 ns | -0.62 ns | -1.36 ns | -2.25 ns | met |
+| flip-flop rows (project rows), at 1.08 and 1.32 V: clock-to-Q, setup, reset-to-Q, droop | at most 1, 1, 0.5 ns and 10 mV | | 0.35, 0.22 and 0.42 ns at worst (1.08 V) | 0.0034 mV at worst | met |
+| model_agreement: model width error less the extracted front end's | within 2 ns, typical only | +2.53 ns | +31.1 ns (not judged) | +2.87 ns (not judged) | pending |
 | model_errors_15pct (stretch): model bit errors in 10^6 bits at a 15% index | at most 10 | 0 | 0 | 0 | stretch, met |
 | test_mode_failures, test_mode_three_flips, test_mode_tests | 0; exactly 3; at least 3 | 0; 3; 7 | | | met |
 | flow rows: setup and hold slack at the slow and fast corners, route violations, derate | at least 0 ns; 0; at least 5% | setup 196.5 and 197.4 ns, hold 0.290 and 0.122 ns, 0 violations, 5.0% | | | met |
 
-Every receiver row is met at all three corners with the front end simulated from its drawn layout. With it, the front end's width error without mismatch is +10.0 to +11.2 ns at every corner, all at 270 deg, where on the schematic front end slow_cold gave -12.1 ns. The spread between pulses is the averaging threshold's wander after each 40% or 60% one, about 7 ns, and the carrier phase moves every pulse by 1 to 6 ns (design-failure notes). Over the 30 mismatch samples the mean width error varies with 3.3 ns sigma, and 6 samples have their worst pulse on the narrow side, so the worst-pulse distribution is wide. duty_cycle_distortion and width_error_nominal stay pending after three recorded attempts.
+Every receiver row is met at all three corners with the front end simulated from its drawn layout. The comparator now has a preamplifier ahead of its hysteresis stage, which took its offset sigma from 0.99 to 0.25 mV, and the front-end bench releases the threshold on its settled path. The mean width error of the 30 samples now varies with 2.0 ns sigma (3.3 ns before), and the front end's width error without mismatch fell to +6.0 ns at typical and +8.7 ns at fast_hot (+10.0 and +10.6 ns before), but it is -20.0 ns at slow_cold, where the preamplifier's input capacitance changes with the comparator's state (design-failure notes). duty_cycle_distortion still misses: the nominal pulses span about -2 to +8 ns at typical, and about half of the samples have their worst pulse on the narrow side, so the worst-pulse distribution stays wide. model_agreement, met before, misses by 0.53 ns with the preamplifier, whose output pole the model's comparator lacks. All three are pending with their analysis.
 
 ### The receiver's transient
 
@@ -72,14 +75,14 @@ Outside CI, the result does not follow the aid. With the earlier guards (`signof
 
 The cost of a receiver run with the drawn front end stays just over its budget (pending row `receiver_cost`):
 
-| run, `signoff sim` of commit 475c5b4 with the drawn cells, outside CI | points accepted and rejected | Newton iterations | MOS | MOS evaluations | budget | analysis time |
+| run, CI of commit c7560f8 | points accepted and rejected | Newton iterations | MOS | MOS evaluations | budget | analysis time |
 |---|---|---|---|---|---|---|
-| receiver, typical | 168,141 and 53,151 | 850,946 | 619 | 527 million | 500 million | 3,413 s |
-| receiver, slow_cold | 172,279 and 50,936 | 858,719 | 619 | 532 million | 500 million | 3,414 s |
-| receiver, fast_hot | 161,978 and 49,525 | 816,651 | 619 | 506 million | 500 million | 3,289 s |
-| receiver_fast, typical (54 bits) | 84,987 and 30,518 | 468,217 | 619 | 290 million | 300 million | 1,789 s |
+| receiver, typical | 168,248 and 53,871 | 856,805 | 626 | 536 million | 500 million | 3,334 s |
+| receiver, slow_cold | 173,798 and 51,668 | 868,904 | 626 | 544 million | 500 million | 3,315 s |
+| receiver, fast_hot | 162,412 and 49,118 | 815,863 | 626 | 511 million | 500 million | 3,220 s |
+| receiver_fast, typical (54 bits) | 85,329 and 30,559 | 461,434 | 626 | 289 million | 300 million | 1,788 s |
 
-MOS are counted from each run's netlist with the bench's two load inverters. The drawn cells' units and 20 dummies add 47 MOS to the 572 of the schematic front end, on which the same guards cost 467 and 487 million MOS evaluations at fast_hot and typical. The levers, each measured on whole runs (design-failure notes): the hand-written flip-flops and the averager's new follower took the netlist from 675 to 572 MOS; 0.2 ns on the timing nodes cost 869,359 iterations at typical but stopped at fast_hot; 0.1 ns there finished at 932,505 to 969,979 iterations; reltol 2e-4 took about a sixth off but lost lock at fast_hot; the fine bound on the taps took about 12% off; receiver_fast was cut from 64 to 54 bits. About two thirds of the points now lie outside every guard window, at steps near 0.55 ns that the carrier's truncation error sets.
+MOS are counted from each run's netlist with the bench's two load inverters. The drawn cells' units and 20 dummies add 47 MOS to the 572 of the schematic front end, and the comparator's preamplifier 7 more (four pair units, two dummies and its tail), which cost about 1% of iterations against the CI run of commit f55896f; on which the same guards cost 467 and 487 million MOS evaluations at fast_hot and typical. The levers, each measured on whole runs (design-failure notes): the hand-written flip-flops and the averager's new follower took the netlist from 675 to 572 MOS; 0.2 ns on the timing nodes cost 869,359 iterations at typical but stopped at fast_hot; 0.1 ns there finished at 932,505 to 969,979 iterations; reltol 2e-4 took about a sixth off but lost lock at fast_hot; the fine bound on the taps took about 12% off; receiver_fast was cut from 64 to 54 bits. About two thirds of the points now lie outside every guard window, at steps near 0.55 ns that the carrier's truncation error sets.
 
 ### Edge budget
 
@@ -87,16 +90,16 @@ Every PWM edge lies 44 ns from the nearer sampling instant. The terms below use 
 
 | term | plan | measured or carried | source |
 |---|---|---|---|
-| front-end distortion, mean plus 3 sigma | 18 ns (12 ns target) | 29.4 ns | 30-sample `front_end` run, typical, front end from its drawn layout |
+| front-end distortion, mean plus 3 sigma | 18 ns (12 ns target) | 21.9 ns (29.4 ns with the one-stage comparator) | 30-sample `front_end` run, typical, front end from its drawn layout, CI of commit c7560f8 |
 | DLL static phase error at tap 20 | 3 ns | 0.6 ns (20/36 of -1.06 ns, fast_hot) | `receiver` at the three corners |
 | tap placement, systematic and stage mismatch | 6 ns with mismatch | 8.0 ns: 1.4 ns systematic (tap 20 at 557.0 against 555.6 ns, slow_cold) and 6.6 ns for 3 sigma of tap 16 (2.21 ns sigma; tap 20 2.11 ns) | `receiver` at the three corners; 30 mismatch samples of `delay_line` at lock, typical, schematic, commit 9edec51 |
 | threshold wander, 2.47 mV after a one at 0.65 mV/ns | 5 ns | 3.8 ns | `averager` bench, fast_hot |
 | VTH residue at the first checked bit | 1 ns | not measured, plan figure kept | |
 | jitter of front end and line, 6 sigma | 4 ns | 2.2 ns (1.17 plus 1.02) | .noise estimates of the `front_end` and `delay_line` benches, typical |
 | sampler aperture | 1 ns | not measured, plan figure kept | |
-| total against 44 ns | 38 ns | 46.0 ns with the VTH residue and aperture at their plan figures | |
+| total against 44 ns | 38 ns | 38.5 ns with the VTH residue and aperture at their plan figures | |
 
-The budget does not close. The distortion term is 11.4 ns over its own 18 ns, and the stage mismatch takes 2 ns more than the plan gave tap placement. The other terms leave 27.4 ns of the 44 ns for the distortion. The VTH residue and the sampler's aperture are still carried from the plan.
+The terms sum to 38.5 ns against 44 ns, but the budget is not closed. The distortion term is 3.9 ns over its own 18 ns, the stage mismatch takes 2 ns more than the plan gave tap placement, and the VTH residue and the sampler's aperture are still carried from the plan. The worst-pulse distortion already holds the threshold's wander after a one, so the wander row counts it a second time.
 
 ### Layout
 
@@ -152,18 +155,17 @@ The reduced deck (bias, front end and sequencer) ran at ss/0 C/1.32 V and ff/70 
 
 The Python model in `model/` follows each PWM edge through the receiver. The tank is its RLC circuit, driven by the keyed carrier. The detector's hold node follows the gate's negative peaks through a subthreshold follower against its pull-up, and ENV is its RC. The low-pass is its fitted biquad with slewing OTAs, and the averager a pre-average pole ahead of the follower's pole, with the offset measured with the front end's ripple at its input. The comparator trips at its two trip points and switches after a delay that grows as the input slope falls. Each of the line's 36 stages has its own mismatch, the loop is first order, and the jitter comes from the .noise estimates of the front end and the line (one sixth of their 6 sigma figures). The 10^6-bit run tabulates the crossings of 81 bit contexts at each of four carrier phases, so it takes about 20 s on one core. The model has no flip-flop aperture and no phase-detector static error, and its 15% run reuses the block parameters measured at 30%.
 
-The `model` bench simulates each block at its corner through its own decks in `benches/model/` (detector, low-pass, averager, comparator, line and a line of 36 mismatched stages), runs the extracted front end on the front-end pattern, fits the parameters and writes them with their sources to `parameters.json`, then runs the model on the same pattern and over 10^6 bits at a 15% index. `model/typical.json` comes from its typical run of commit f32d580, and `make model` runs 10^6 bits from it: 0 errors, with the smallest margin of a falling edge 36.2 ns and the mean 49.2 ns (model, `make model` on the clean clone of commit f55896f, 18 s). Figures from the CI run of commit f55896f, equal to those of `signoff sim signoff/kilar.toml model` of commit 59603a1:
+The `model` bench simulates each block at its corner through its own decks in `benches/model/` (detector, low-pass, averager, comparator, line and a line of 36 mismatched stages), runs the extracted front end on the front-end pattern, fits the parameters and writes them with their sources to `parameters.json`, then runs the model on the same pattern and over 10^6 bits at a 15% index. `model/typical.json` comes from its typical run of commit f32d580, and `make model` runs 10^6 bits from it: 0 errors, with the smallest margin of a falling edge 36.2 ns and the mean 49.2 ns (model, `make model` on the clean clone of commit f55896f, 18 s). Figures from the CI run of commit c7560f8, with the comparator's preamplifier (the CI run of commit f55896f, before it, gave -0.04, -3.84 and +0.53 ns):
 
 | figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| dcd_error_ns: model width error less the extracted front end's | -0.04 ns | -3.84 ns | +0.53 ns |
-| model and extracted front end, worst width error | 10.01 and 10.05 ns | 7.40 and 11.25 ns | 11.16 and 10.63 ns |
+| dcd_error_ns: model width error less the extracted front end's | +2.53 ns | +31.06 ns | +2.87 ns |
+| model and extracted front end, worst width error | 8.52 and 5.98 ns | 11.05 and -20.00 ns | 11.56 and 8.68 ns |
 | errors_15pct: model bit errors in 10^6 bits | 0 | 0 | 0 |
 | stage_delay_ns, loop capacitor empty (schematic line) | 40.51 | 41.90 | 38.50 |
-| Newton iterations of one corner, of them the front end's | 669,552 and 396,869 | 655,870 and 393,152 | 665,934 and 402,700 |
-| run time in CI, beside seven other simulations | 616 s | 632 s | 612 s |
+| Newton iterations of one corner, of them the front end's | 744,574 and 472,052 | 805,384 and 542,493 | 740,742 and 477,459 |
 
-The model meets the specification's 2 ns at typical, the row's only corner. At slow_cold it gives 3.8 ns less than the extracted front end, because its width error moves with the carrier phase differently from the circuit's (its worst phase is 90 deg there, the circuit's 270 deg). At typical the model decodes without error down to an 8% index, with the smallest margin falling from 34.8 ns at 30% to 16.6 ns at 8% (model, 10^5 bits an index, `python3 -m model sweep` on the clean clone of commit f55896f).
+The model misses the specification's 2 ns at typical, the row's only corner, by 0.53 ns since the comparator has its preamplifier: the front end's carrier-phase spread fell from 3.2 to 1.3 ns, while the model's comparator has no input pole to filter the carrier ripple (pending row and design-failure notes). At slow_cold the extracted front end's -20 ns comes from the preamplifier's state-dependent input capacitance, which the model does not have either. At typical the model decodes without error down to an 8% index, with the smallest margin falling from 34.8 ns at 30% to 16.6 ns at 8% (model, 10^5 bits an index, `python3 -m model sweep` on the clean clone of commit f55896f).
 
 ### Test mode
 
@@ -237,31 +239,31 @@ You need `ngspice` (45), OpenVAF, the IHP SG13G2 kit under `PDK_ROOT`, Icarus Ve
 
 Times are wall-clock on the 8-core machine of this project. Costs are counted as well, in Newton iterations and MOS evaluations, since machines differ by more than 1.5 times.
 
-The clean-clone run of `.ci/run` on commit f55896f (22:54 to 00:09 UTC, shared/ copied beside the clone, empty HOME, nothing else running but one model bench for its first four minutes) took 4,490 s and ended with exit 0. 116 pytest cases passed, `signoff/kilar.toml` ended SIGNOFF OPEN (38 of 40 spec items passed, every failure pending, the three faults caught) and `signoff/front_end.toml` SIGNOFF OPEN (DRC, LVS, extraction and the fault passed, the detector's two hold-node rows pending). signoff ran eight simulations at a time and queued them as below (seconds from the start of the spec check, read from the run folders):
+The clean-clone run of `.ci/run` on commit c7560f8 (06:42 to 08:00 UTC, shared/ copied beside the clone, empty HOME, nothing else running) took 4,690 s and ended with exit 0. 125 pytest cases passed, `signoff/kilar.toml` ended SIGNOFF OPEN (40 of 43 spec items passed, every failure pending, the three faults caught) and `signoff/front_end.toml` SIGNOFF OPEN (DRC, LVS, extraction and the fault passed, the detector's two hold-node rows pending). signoff ran eight simulations at a time and queued them as below (seconds from the start of the spec check, read from the run folders):
 
 | part | start | end |
 |---|---|---|
-| package installs, stimulus check, pytest, `make layout` and `make guards` | | about 30 s before the spec check |
-| lock check | 0 s | 0 s |
-| receiver at typical, slow_cold and fast_hot, and receiver_fast, started together | 3 s | receiver_fast 1,864 s; receiver 3,307 to 3,458 s |
-| 30 front-end mismatch samples, then the front end without mismatch | 3 s | 3,625 s |
-| delay_line at the three corners and at 1.08 and 1.32 V | 0 s | 3,351 s |
-| lowpass, buffer and averager | 2,242 s | 3,283 s |
-| model at the three corners | 2,346 s | 3,134 s |
-| test_mode and flow | 2,532 s | 2,600 s |
-| comparator, flip_flop | 3,131 s | 3,399 s |
-| fault runs (stage capacitor, checker, biquad) | 3,626 s | 4,398 s |
-| `signoff/front_end.toml`: DRC, LVS, extraction, rows and fault | after the faults | 65 s |
+| package installs, stimulus check, pytest, `make layout` and `make guards` | | about 40 s before the spec check |
+| receiver at typical, slow_cold and fast_hot, and receiver_fast, started together | 2 s | receiver_fast 1,799 s; receiver 3,357 s |
+| 30 front-end mismatch samples, then the front end without mismatch at the three corners | 2 s | 3,971 s |
+| delay_line at the three corners and at 1.08 and 1.32 V | 0 s | 3,436 s |
+| lowpass, buffer and averager (30 averager samples included) | 2,520 s | 3,605 s |
+| model at the three corners | 2,560 s | 3,371 s |
+| test_mode and flow | 2,774 s | 2,842 s |
+| comparator (30 samples included), flip_flop | 3,245 s | 3,667 s |
+| fault runs (stage capacitor, checker, biquad) | 3,972 s | 4,618 s |
+| `signoff/front_end.toml`: DRC, LVS, extraction, rows and fault | after the faults | about 50 s |
 
-The spec check took 3,626 s, set by the slow_cold receiver. The stage-capacitor fault reruns the delay line at six points and took most of the 772 s of the fault runs. The whole run stays within the 100 minutes that CI allows itself, with 25 minutes to spare, and the caps in `signoff/kilar.toml` (90 minutes for the receiver, 60 for receiver_fast, 25 for the model, 15 for the flow) hold.
+The spec check took 3,972 s, set by the front end's runs without mismatch at the three corners, which signoff queues after its samples. Each front-end run now costs five to six 12 us pattern runs instead of four, since a phase whose threshold misses its settled path runs again. The whole run stays within the 100 minutes that CI allows itself, with 22 minutes to spare, and the caps in `signoff/kilar.toml` (90 minutes for the receiver, 60 for receiver_fast, 25 for the model, 15 for the flow) hold.
 
-| receiver run, CI of commit f55896f | points accepted and rejected | Newton iterations | MOS | MOS evaluations | budget | analysis time |
+| receiver run, CI of commit c7560f8 | points accepted and rejected | Newton iterations | MOS | MOS evaluations | budget | analysis time |
 |---|---|---|---|---|---|---|
-| receiver, typical | 168,141 and 53,151 | 850,946 | 619 | 527 million | 500 million | 3,296 s |
-| receiver, slow_cold | 172,279 and 50,936 | 858,719 | 619 | 532 million | 500 million | 3,435 s |
-| receiver, fast_hot | 161,978 and 49,525 | 816,651 | 619 | 506 million | 500 million | 3,286 s |
-| receiver_fast, typical | 84,987 and 30,518 | 468,217 | 619 | 290 million | 300 million | 1,855 s |
-| model, each corner | | 655,870 to 669,552 | | | | 612 to 632 s |
+| receiver, typical | 168,248 and 53,871 | 856,805 | 626 | 536 million | 500 million | 3,334 s |
+| receiver, slow_cold | 173,798 and 51,668 | 868,904 | 626 | 544 million | 500 million | 3,315 s |
+| receiver, fast_hot | 162,412 and 49,118 | 815,863 | 626 | 511 million | 500 million | 3,220 s |
+| receiver_fast, typical | 85,329 and 30,559 | 461,434 | 626 | 289 million | 300 million | 1,788 s |
+
+The CI run of commit f55896f (4,490 s) gave 850,946, 858,719, 816,651 and 468,217 iterations with 619 MOS, before the preamplifier.
 
 The runs of commits 1b40d9e (4,184 s, SIGNOFF FAIL on a stale pending row) and 3e8d505 (3,459 s, exit 0) gave the same receiver figures and iteration counts, without the model, test-mode and flow benches.
 
