@@ -259,7 +259,7 @@ Findings on the drawn front end
    * - R19
      - Over 30 samples the worst pulse of 24 samples lay at +5 to +16 ns and of six at -10 to -6 ns, so the mean and 3 sigma reached 29.4 ns although no sample exceeded 16 ns. The comparator's offset (0.99 mV sigma) gave nine tenths of the offset variance.
      - blocks duty_cycle_distortion
-     - A preamplifier ahead of the hysteresis stage sets the comparator's offset: an NMOS pair of 720 um2 a side in weak inversion, two 70 kOhm rhigh loads of 1,300 um2 each and a 10 uA tail, gain about 8 at typical. The hysteresis stage keeps its nodes and delays, with its cross-coupled loads at twice its diodes for 7 to 9 mV at the comparator's input. The low-pass's C2 is smaller by the pair's input capacitance. On the drawn cell the offset sigma is 0.248 mV, the averager's 0.360 mV.
+     - A preamplifier ahead of the hysteresis stage sets the comparator's offset: an NMOS pair of 720 um2 a side in weak inversion, two 70 kOhm rhigh loads of 1,300 um2 each and a 10 uA tail, gain about 8 at typical. The hysteresis stage keeps its nodes and delays, with its cross-coupled loads at twice its diodes for 7 to 9 mV at the comparator's input. The low-pass's C2 is smaller by the pair's input capacitance. On the drawn cell the offset sigma is 0.248 mV, the averager's 0.360 mV. The samples' mean width error fell from 3.3 to 2.0 ns sigma, but the worst pulse still changes side in about half of the samples, and duty_cycle_distortion is 21.9 ns against 18 ns (CI run of commit c7560f8, pending with its analysis).
      - project rows comparator_offset_sigma (0.3 mV), averager_offset_sigma (0.4 mV) and comparator_delay_difference (3 ns); ``front_end`` 30-sample run (duty_cycle_distortion)
    * - R22
      - In every run of the 30 samples VTH over the measured pulses sat 0.5 to 1.3 mV above the value at which the bench released it.
