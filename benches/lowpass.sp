@@ -27,7 +27,7 @@ XCLK pwmq pwm vdd vdd vdd 0 sg13g2_dfrbpq_1
 XAND pwma pwm vdd vdd 0 sg13g2_and2_1
 
 * The low-pass with one loop opened at a time
-* Each copy drives a comparator, whose preamplifier pair adds about 1.5 pF to C2.
+* Each copy drives a comparator, whose preamplifier pair adds about 1.4 pF to C2.
 * A 1 H coil closes the loop at DC and a 1 F capacitor injects the test signal, so the
 * operating point is that of the closed filter.
 VIN in 0 {venv}

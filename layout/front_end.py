@@ -465,7 +465,8 @@ def preamplifier(cell, x_port, x_ampp, x_ampn, x_vbn, x_vss, x_vdd, stage_gates,
     x_res, x_supply = x_port - 62.0, x_port - 64.0
     reached = {x_ampp: [tracks["AMPP"], stage_gates["AMPP"]], x_ampn: [tracks["AMPN"], stage_gates["AMPN"]]}
     supply_ys = []
-    for y, x_column in ((-3.0, x_ampp), (-31.0, x_ampn)):
+    for y, net, x_column in ((-3.0, "AMPP", x_ampp), (-31.0, "AMPN", x_ampn)):
+        via(cell, x_column, stage_gates[net], "Metal2", "Metal3")
         supply, output = resistor(cell, 48.56, 4, x_res, y, w=5.0)
         via(cell, output.x, output.y, "Metal1", "Metal2", pads=False)
         hline(cell, "Metal2", output.x - 0.2, x_column + 0.2, output.y, TRACK_WIDTH)
@@ -476,8 +477,6 @@ def preamplifier(cell, x_port, x_ampp, x_ampn, x_vbn, x_vss, x_vdd, stage_gates,
         supply_ys.append(supply.y)
     for x, ys in reached.items():
         vline(cell, "Metal3", x, min(ys) - 0.2, max(ys) + 0.2, COLUMN_WIDTH)
-    for x in (x_ampp, x_ampn):
-        via(cell, x, stage_gates["AMPP" if x == x_ampp else "AMPN"], "Metal2", "Metal3")
 
     # Feed the loads from the stage's VDD column over the top
     vline(cell, "Metal3", x_supply, min(supply_ys) - 0.2, y_vdd_line + 0.2, COLUMN_WIDTH)
