@@ -63,7 +63,8 @@ Operating range
    * - carrier
      - 10 MHz, 0.6 V peak, 30% modulation index, envelope time constant 64 ns
    * - supply current
-     - 78.5 uA at typical after lock, IBIAS included
+     - 88.8 uA at typical after lock, IBIAS included (receiver bench, schematic with the front
+       end extracted, CI run of commit c7560f8)
 
 The corners are typical (tt, 1.2 V, 37 C), slow_cold (ss, 1.08 V, 0 C, worst-case passives)
 and fast_hot (ff, 1.32 V, 70 C, best-case passives). The crossings of process, temperature,
@@ -88,12 +89,14 @@ starts at its minimum delay, and the averager starts in its fast acquisition mod
      - after the 8th edge DLL_EN rises on the next falling PWM edge, releasing the precharge and the line gate
    * - bit 11
      - the first edge enters the line and the pulse swallower drops it at the phase detector
-   * - bits 12 to 27
+   * - bits 12 to 29
      - the loop locks from minimum delay
 
-DOUT and RCLK are valid once the loop has locked, at bit 20 to 27 over the corners (table
-below). The transmitter must send the AMI pattern from the start, because the sequencer counts
-its edges.
+DOUT and RCLK are valid once the loop has locked, at bit 20 to 29 over the corners (lock_time
+in the table below). Lock is the first rising edge entering the line (REF) from which the
+line's delay, from each edge at REF to the same edge at tap 36 (FB), stays within 5 ns of one
+bit period. The transmitter must send the AMI pattern from the start, because the sequencer
+counts its edges.
 
 Test mode
 ---------
