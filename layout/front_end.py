@@ -429,7 +429,11 @@ def preamplifier(cell, x_port, x_ampp, x_ampn, x_vbn, x_vss, x_vdd, stage_gates,
     tail_cols = mos_row(cell, "nmos", 4.0, 2.0, tail_units, 0.0, y_row, 0)
     pair_units = [("VSS", "VSS", "VSS"), ("INP", "PTAIL", "AMPN"), ("INN", "PTAIL", "AMPP"),
                   ("INN", "AMPP", "PTAIL"), ("INP", "AMPN", "PTAIL"), ("VSS", "VSS", "VSS")]
-    pitch = 2 * 0.34 + l + GAP
+    # Leave room between the units for a substrate tie: the middle of a 72 um unit lies 36 um
+    # from the ties above and below, and the kit's latch-up rule LU.b allows 20 um from any
+    # part of N+ diffusion
+    gap = 1.2
+    pitch = 2 * 0.34 + l + gap
     x0 = 2 * 0.34 + 2.0 + GAP
     pair_cols = mos_row(cell, "nmos", w, l, pair_units, x0, y_row, pitch)
     x_row_right = x0 + (len(pair_units) - 1) * pitch + 2 * 0.34 + l
@@ -484,9 +488,16 @@ def preamplifier(cell, x_port, x_ampp, x_ampn, x_vbn, x_vss, x_vdd, stage_gates,
     via(cell, x_supply, y_vdd_line, "Metal2", "Metal3")
     via(cell, x_vdd, y_vdd_line, "Metal2", "Metal3")
 
-    # Draw the substrate tie along the bottom
+    # Draw the substrate tie along the bottom, and one up each gap between the units, its
+    # Metal1 run down to the bottom tie
     ptap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{x_row_right - x_supply + 1.0:.2f}u", "l": "0.8u"})
     place(cell, ptap, x_supply - 0.5, y_tie)
+    y_gap_tie = y_tie + 1.2
+    gap_tie = layout.create_cell("ptap1", "SG13_dev", {"w": "0.3u", "l": f"{y_row + w - y_gap_tie:.2f}u"})
+    for index in range(1, len(pair_units)):
+        x = x0 + index * pitch - gap / 2
+        place(cell, gap_tie, x - 0.15, y_gap_tie)
+        vline(cell, "Metal1", x, y_tie + 0.4, y_gap_tie + 0.5, STUB_WIDTH)
     via(cell, x_vss, y_tie + 0.4, "Metal1", "Metal3")
 
     # Label the inputs

@@ -110,7 +110,7 @@ The four front-end blocks are drawn by `layout/front_end.py` with the kit's PCel
 | `envelope_detector` | follower in its own n-well, coupling, hold and output capacitors in a row, both rhigh folded in three strips | 82.5 by 56.9 um | 4,697 um2 | 66 fF | 0 errors, match |
 | `lowpass` | each OTA in an NMOS row (dummy, tail, A, B, B, A, tail, dummy) and a PMOS mirror row (dummy, A, B, B, A, dummy), three 48 by 48 um cap_cmim units, C1 two units of C2 | 150.1 by 72.6 um | 10,902 um2 | 112 fF | 0 errors, match |
 | `averager` | PMOS pair as four 10 um units a side (ABBA ABBA with dummies), tail mirror of twelve 1 um units, 10 pF as four cap_cmim units, the pre-average rhigh in four legs, its OTA flattened inside | 107.3 by 142.2 um | 15,257 um2 | 355 fF | 0 errors, match |
-| `comparator` | preamplifier pair as two 72 um units a side (ABBA with dummies) under the hysteresis stage, its two 70 kOhm rhigh loads folded in five 5 um strips beside it; the hysteresis stage's NMOS pair as four 5 um units a side (ABBA ABBA with dummies), its four PMOS loads as two units each around one centroid | 134.7 by 101.8 um | 13,720 um2 | 604 fF | 0 errors, match |
+| `comparator` | preamplifier pair as two 72 um units a side (ABBA with dummies) with a substrate tie up each gap between the units, under the hysteresis stage, its two 70 kOhm rhigh loads folded in five 5 um strips beside it; the hysteresis stage's NMOS pair as four 5 um units a side (ABBA ABBA with dummies), its four PMOS loads as two units each around one centroid | 134.7 by 101.8 um | 13,720 um2 | 604 fF | 0 errors, match |
 
 The four cells take 44,576 um2, of which the comparator's preamplifier and its loads take about 12,000 um2. Each schematic shows the units that are drawn, since the kit's models give narrow units less current than one wide device.
 
