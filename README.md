@@ -103,14 +103,14 @@ The terms sum to 38.5 ns against 44 ns, but the budget is not closed. The distor
 
 ### Layout
 
-The four front-end blocks are drawn by `layout/front_end.py` with the kit's PCells, each as one leaf cell with its own capacitors and resistors (`make layout` writes `build/gds/*.gds`, which are not committed). `signoff/front_end.toml`, a configuration of kind analog, runs DRC, LVS and capacitance-only extraction on them and one row on each drawn block alone. The figures below come from `signoff run signoff/front_end.toml` on commit 62e68e2, and the comparator's row from `signoff run signoff/front_end.toml --only drc,lvs` and its extraction in `signoff sim` of commit 4e0b405.
+The four front-end blocks are drawn by `layout/front_end.py` with the kit's PCells, each as one leaf cell with its own capacitors and resistors (`make layout` writes `build/gds/*.gds`, which are not committed). `signoff/front_end.toml`, a configuration of kind analog, runs DRC, LVS and capacitance-only extraction on them and one row on each drawn block alone. The figures below come from `signoff run signoff/front_end.toml` on commit 62e68e2, and the comparator's row from the clean-clone CI run of commit b4fea86.
 
 | cell | drawn as | size | area | extracted wiring | DRC, LVS |
 |---|---|---|---|---|---|
 | `envelope_detector` | follower in its own n-well, coupling, hold and output capacitors in a row, both rhigh folded in three strips | 82.5 by 56.9 um | 4,697 um2 | 66 fF | 0 errors, match |
 | `lowpass` | each OTA in an NMOS row (dummy, tail, A, B, B, A, tail, dummy) and a PMOS mirror row (dummy, A, B, B, A, dummy), three 48 by 48 um cap_cmim units, C1 two units of C2 | 150.1 by 72.6 um | 10,902 um2 | 112 fF | 0 errors, match |
 | `averager` | PMOS pair as four 10 um units a side (ABBA ABBA with dummies), tail mirror of twelve 1 um units, 10 pF as four cap_cmim units, the pre-average rhigh in four legs, its OTA flattened inside | 107.3 by 142.2 um | 15,257 um2 | 355 fF | 0 errors, match |
-| `comparator` | preamplifier pair as two 72 um units a side (ABBA with dummies) with a substrate tie up each gap between the units, under the hysteresis stage, its two 70 kOhm rhigh loads folded in five 5 um strips beside it; the hysteresis stage's NMOS pair as four 5 um units a side (ABBA ABBA with dummies), its four PMOS loads as two units each around one centroid | 134.7 by 101.8 um | 13,720 um2 | 604 fF | 0 errors, match |
+| `comparator` | preamplifier pair as two 72 um units a side (ABBA with dummies) with a substrate tie up each gap between the units, under the hysteresis stage, its two 70 kOhm rhigh loads folded in five 5 um strips beside it; the hysteresis stage's NMOS pair as four 5 um units a side (ABBA ABBA with dummies), its four PMOS loads as two units each around one centroid | 134.7 by 101.8 um | 13,720 um2 | 624 fF | 0 errors, match |
 
 The four cells take 44,576 um2, of which the comparator's preamplifier and its loads take about 12,000 um2. Each schematic shows the units that are drawn, since the kit's models give narrow units less current than one wide device.
 
@@ -121,7 +121,7 @@ The four cells take 44,576 um2, of which the comparator's preamplifier and its l
 | averager_phase_margin, worse of both modes | at least 60 deg | 84.0 deg | 85.0 deg | 83.0 deg | 84.7 deg | met |
 | comparator_hysteresis | 3 to 15 mV | 8.18 mV | 6.96 mV | 8.90 mV | 7.85 mV | met |
 
-From schematic to extracted, the comparator's wiring (604 fF, most of it on the preamplifier's long output and load columns) slows it from 67.0 and 68.3 ns to 76.6 and 77.2 ns (rising and falling output, typical) and adds about 0.3 mV of apparent hysteresis, since the slow sweep reads 0.1 mV for each ns of delay (``signoff sim`` of the comparator bench with and without ``--schematic``, commit 4e0b405). Splitting the averager's pair into units shortened its normal-mode time constant from 8.0 to 7.7 us at typical on the schematic. The detector's hold node misses its 0.30 to 0.80 V budget on the schematic as well: the 3 uA pull-up into 0.75 pF adds a 0.24 to 0.27 V sawtooth each carrier period, and at fast_hot the follower pulls the node to 0.21 V on the negative peak.
+From schematic to extracted, the comparator's wiring (624 fF, most of it on the preamplifier's long output and load columns) slows it from 67.0 and 68.3 ns (``signoff sim --schematic`` of the comparator bench, commit 4e0b405) to 77.0 and 77.5 ns (comparator bench, CI run of commit b4fea86), rising and falling output at typical, and adds about 0.3 mV of apparent hysteresis, since the slow sweep reads 0.1 mV for each ns of delay. Splitting the averager's pair into units shortened its normal-mode time constant from 8.0 to 7.7 us at typical on the schematic. The detector's hold node misses its 0.30 to 0.80 V budget on the schematic as well: the 3 uA pull-up into 0.75 pF adds a 0.24 to 0.27 V sawtooth each carrier period, and at fast_hot the follower pulls the node to 0.21 V on the negative peak.
 
 ![Layout of the four front-end cells](doc/front_end_layout.png)
 
